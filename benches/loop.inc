@@ -1,0 +1,58 @@
+* shared body of loop_fast and loop_slow: sources, modulator and measurement
+.include circuits/felspar_int1.spice
+.include circuits/felspar_int2.spice
+.include circuits/felspar_mod.spice
+
+* references, each behind its bench impedance
+vrefp_src vrefp_s 0 1.0
+rrefp vrefp_s vrefp 10
+crefp vrefp 0 100n
+vrefn_src vrefn_s 0 0
+rrefn vrefn_s vrefn 10
+crefn vrefn 0 100n
+vcm_src vcm_s 0 0.5
+rcm vcm_s vcm 10
+ccm vcm 0 100n
+iiref vdda iref 5u
+
+* input, 1 kOhm a pin with 20 ns edges
+vinp inp_s 0 pwl(0 0.5 20n {0.5 + u / 2})
+vinn inn_s 0 pwl(0 0.5 20n {0.5 - u / 2})
+rinp inp_s inp 1k
+rinn inn_s inn 1k
+
+* clock, mode and reset; reset is released in the hold phase of clock 8
+vclk clk_s 0 pulse(0 {vdd} {t0} 1n 1n {period / 2 - 1n} {period})
+rclk clk_s clk 100
+vmode mode_s 0 {modepin * vdd}
+rmode mode_s mode 100
+vrst rst_s 0 pwl(0 {vdd} {t0 + 8.25 * period} {vdd} {t0 + 8.25 * period + 1n} 0)
+rrst rst_s rst 100
+
+* decimator flip-flop input and its wire
+cdout dout 0 10f
+
+xdut vdda 0 inp inn vrefp vrefn vcm iref clk mode rst dout felspar_mod
+
+* the comparator's latch regenerates in tens of ps; at the default reltol the step control
+* lets it resolve large inputs the wrong way, so tighten it
+.options reltol=1e-4
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(clk) v(dout) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) vdda_src#branch
+let t0 = 10n
+let t1 = t0 + 24 * period
+let t2 = t0 + 280 * period
+let tstop = t0 + 281.5 * period
+tran 2n $&tstop
+meas tran idd_avg avg vdda_src#branch from=$&t1 to=$&t2
+let idd_ma = abs(idd_avg) * 1e3
+let window = (time ge t1) * (time le t2)
+let x1_peak_v = vecmax(abs(v(xdut.x1p) - v(xdut.x1n)) * window)
+let x2_peak_v = vecmax(abs(v(xdut.x2p) - v(xdut.x2n)) * window)
+print idd_ma x1_peak_v x2_peak_v
+wrdata loop.dat v(clk) v(dout)
+.endc

@@ -1,0 +1,122 @@
+.subckt felspar_ota inp inn outp outn cmc vcmo ib p1 p1b p2 p2b vdda vssa
+
+* bias mirror
+* diode for the sunk ib, 10 uA fast, unit of the pmos sources
+xmb ib ib vdda vdda sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* 10 uA into a cascode-density diode over a long device near triode
+* sets the fold nodes near the sink vdsat plus 0.1 V in both modes
+xmbn vcn ib vdda vdda sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmbnd vcn vcn nbias vssa sky130_fd_pr__nfet_01v8 w=3.2 l=0.5 ad=0.928 as=0.928 pd=6.98 ps=6.98
+xmbnb nbias vcn vssa vssa sky130_fd_pr__nfet_01v8 w=1.55 l=7 ad=0.4495 as=0.4495 pd=3.68 ps=3.68
+* 10 uA from a long lvt diode, leaves the pmos sources about 0.3 V
+xmbpc vcp vcn pbias vssa sky130_fd_pr__nfet_01v8 w=3.2 l=0.5 ad=0.928 as=0.928 pd=6.98 ps=6.98
+xmbpb pbias vcn vssa vssa sky130_fd_pr__nfet_01v8 w=1.55 l=7 ad=0.4495 as=0.4495 pd=3.68 ps=3.68
+xmbpd vcp vcp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
+
+* replica of one folded branch at 1/8 of its current, one finger of each device
+* cmref is the sink gate voltage that balances the branch, the cmfb reference
+xmrt frep ib vdda vdda sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmrs prep ib vdda vdda sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmrcp cmref vcp prep vdda sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xmrcn cmref vcn frep vssa sky130_fd_pr__nfet_01v8 w=3.2 l=0.5 ad=0.928 as=0.928 pd=6.98 ps=6.98
+xmrn frep cmref vssa vssa sky130_fd_pr__nfet_01v8 w=8.4 l=7 ad=2.436 as=2.436 pd=17.38 ps=17.38
+
+* tail, 160 uA fast
+* gm/ID about 8, keeps 0.35 V of headroom at ss -40 C 1.62 V
+xtail tail ib vdda vdda sky130_fd_pr__pfet_01v8 w=160 l=2 nf=16 ad=23.2 as=26.1 pd=164.6 ps=185.2
+
+* input pair, 80 uA a side
+* gm/ID 12 at tt, 14 at ss, 200 um2 a device for offset
+xinp foldn inp tail tail sky130_fd_pr__pfet_01v8_lvt w=200 l=1 nf=10 ad=29 as=34.8 pd=202.9 ps=243.5
+xinn foldp inn tail tail sky130_fd_pr__pfet_01v8_lvt w=200 l=1 nf=10 ad=29 as=34.8 pd=202.9 ps=243.5
+
+* fold sinks, 160 uA
+* gm/ID 5, 470 um2 for offset and flicker
+xsinkp foldp cmc vssa vssa sky130_fd_pr__nfet_01v8 w=67.2 l=7 nf=8 ad=9.744 as=12.18 pd=69.52 ps=86.9
+xsinkn foldn cmc vssa vssa sky130_fd_pr__nfet_01v8 w=67.2 l=7 nf=8 ad=9.744 as=12.18 pd=69.52 ps=86.9
+
+* nmos cascodes, 80 uA
+* gm/ID about 15, short for a high fold-node pole
+xcasnp outp vcn foldp vssa sky130_fd_pr__nfet_01v8 w=25.6 l=0.5 nf=8 ad=3.712 as=4.64 pd=27.92 ps=34.9
+xcasnn outn vcn foldn vssa sky130_fd_pr__nfet_01v8 w=25.6 l=0.5 nf=8 ad=3.712 as=4.64 pd=27.92 ps=34.9
+
+* pmos cascodes, lvt so that vcp stays above ground at ss
+xcaspp outp vcp srcp vdda sky130_fd_pr__pfet_01v8_lvt w=96 l=0.5 nf=8 ad=13.92 as=17.4 pd=98.32 ps=122.9
+xcaspn outn vcp srcn vdda sky130_fd_pr__pfet_01v8_lvt w=96 l=0.5 nf=8 ad=13.92 as=17.4 pd=98.32 ps=122.9
+
+* pmos sources, 80 uA
+* gm/ID about 8, 160 um2 for offset
+xsrcp srcp ib vdda vdda sky130_fd_pr__pfet_01v8 w=80 l=2 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
+xsrcn srcn ib vdda vdda sky130_fd_pr__pfet_01v8 w=80 l=2 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
+
+* cmfb sense capacitors, bottom plates on the outputs
+xccp cmc outp sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xccn cmc outn sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+
+* cmfb reference capacitors
+* pair a is charged to vcmo - cmref in p1 and placed across the sense capacitors in p2, pair b the other way round
+* two pairs keep the same load on the outputs in both phases
+xcrap crtap crbap sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xcran crtan crban sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xcrbp crtbp crbbp sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xcrbn crtbn crbbn sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+
+* pair a, charge in p1
+xsa1 crbap p1 vcmo vssa sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xsa2 crbap p1b vcmo vdda sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xsa3 crtap p1 cmref vssa sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xsa4 crtap p1b cmref vdda sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xsa5 crban p1 vcmo vssa sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xsa6 crban p1b vcmo vdda sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xsa7 crtan p1 cmref vssa sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xsa8 crtan p1b cmref vdda sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* pair a, across the sense capacitors in p2
+xsa9 crbap p2 outp vssa sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xsa10 crbap p2b outp vdda sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xsa11 crtap p2 cmc vssa sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xsa12 crtap p2b cmc vdda sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xsa13 crban p2 outn vssa sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xsa14 crban p2b outn vdda sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xsa15 crtan p2 cmc vssa sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xsa16 crtan p2b cmc vdda sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* pair b, charge in p2
+xsb1 crbbp p2 vcmo vssa sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xsb2 crbbp p2b vcmo vdda sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xsb3 crtbp p2 cmref vssa sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xsb4 crtbp p2b cmref vdda sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xsb5 crbbn p2 vcmo vssa sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xsb6 crbbn p2b vcmo vdda sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xsb7 crtbn p2 cmref vssa sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xsb8 crtbn p2b cmref vdda sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* pair b, across the sense capacitors in p1
+xsb9 crbbp p1 outp vssa sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xsb10 crbbp p1b outp vdda sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xsb11 crtbp p1 cmc vssa sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xsb12 crtbp p1b cmc vdda sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xsb13 crbbn p1 outn vssa sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xsb14 crbbn p1b outn vdda sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xsb15 crtbn p1 cmc vssa sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xsb16 crtbn p1b cmc vdda sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* wire loads, estimated
+* fold nodes run across the input quad and the sinks
+cw_foldp foldp vssa 15f
+cw_foldn foldn vssa 15f
+cw_tail tail vssa 10f
+cw_srcp srcp vssa 5f
+cw_srcn srcn vssa 5f
+* outputs, with the metal3 bottom plates of the sense capacitors
+cw_outp outp vssa 20f
+cw_outn outn vssa 20f
+* cmc spans both sink arrays
+cw_cmc cmc vssa 15f
+* reference capacitor bottom plates
+cw_crbap crbap vssa 3f
+cw_crban crban vssa 3f
+cw_crbbp crbbp vssa 3f
+cw_crbbn crbbn vssa 3f
+
+.ends felspar_ota

@@ -1,0 +1,81 @@
+#!/usr/bin/env python3
+"""Write the synthetic bitstream records in tests/cases/ for the ones-density tests."""
+
+from pathlib import Path
+
+import numpy as np
+
+CASES = Path(__file__).parent / "cases"
+PERIOD = 1 / 5.12e6
+EDGE = 1e-9
+VDD = 1.8
+DOUT_DELAY = 10e-9
+CLOCKS = 282
+PATTERN = [1, 1, 0, 1, 1, 0, 1, 1, 0, 1]
+
+
+def bits_for(pattern, clocks, skip=24):
+    # the measured bits b[24..279] repeat the pattern from its start
+    bits = [0, 1] * (skip // 2)
+    while len(bits) < clocks:
+        bits += pattern
+    return bits[:clocks]
+
+
+def waveform(points):
+    times, values = zip(*points)
+    return np.array(times), np.array(values)
+
+
+def clock_points():
+    points = [(0.0, 0.0)]
+    for j in range(CLOCKS):
+        start = j * PERIOD + 5e-9
+        points += [(start, 0.0), (start + EDGE, VDD), (start + PERIOD / 2, VDD), (start + PERIOD / 2 + EDGE, 0.0)]
+    return waveform(points)
+
+
+def dout_points(bits, wrong_half=False):
+    level = lambda bit: VDD * bit
+    points = [(0.0, 0.0)]
+    previous = 0
+    for j, bit in enumerate(bits):
+        change = j * PERIOD + 5e-9 + DOUT_DELAY
+        if wrong_half:
+            # the inverse bit stands across the falling edge, the true one at the next rising edge
+            points += [(change, level(previous)), (change + EDGE, level(1 - bit)),
+                       (change + PERIOD / 2, level(1 - bit)), (change + PERIOD / 2 + EDGE, level(bit))]
+        else:
+            points += [(change, level(previous)), (change + EDGE, level(bit))]
+        previous = bit
+    return waveform(points)
+
+
+def write(name, clock, dout, rows=None):
+    grid = np.unique(np.concatenate([clock[0], dout[0]]))
+    data = np.column_stack([grid, np.interp(grid, *clock), np.interp(grid, *dout)])
+    if rows is not None:
+        data = data[:rows]
+    lines = ["time v(clk) v(dout)"] + [f"{t:.9e} {c:.6e} {d:.6e}" for t, c, d in data]
+    (CASES / name).write_text("\n".join(lines) + "\n")
+
+
+def main():
+    CASES.mkdir(exist_ok=True)
+    clock = clock_points()
+    seventy = bits_for(PATTERN, CLOCKS)
+    thirty = bits_for([1 - bit for bit in PATTERN], CLOCKS)
+
+    write("density_0p70.dat", clock, dout_points(seventy))
+    write("density_0p30.dat", clock, dout_points(thirty))
+    write("density_0p70_inverse_mid_cycle.dat", clock, dout_points(seventy, wrong_half=True))
+    write("density_0p70_truncated.dat", clock, dout_points(seventy), rows=1000)
+
+    garbled = (CASES / "density_0p70.dat").read_text().splitlines()
+    garbled[500] = garbled[500].replace("e", "x", 1)
+    (CASES / "density_0p70_garbled.dat").write_text("\n".join(garbled) + "\n")
+    (CASES / "header_only.dat").write_text("time v(clk) v(dout)\n")
+
+
+if __name__ == "__main__":
+    main()
