@@ -47,7 +47,8 @@ let t0 = 10n
 let t1 = t0 + 24 * period
 let t2 = t0 + 280 * period
 let tstop = t0 + 281.5 * period
-tran 2n $&tstop
+let tstep = period / 100
+tran $&tstep $&tstop
 meas tran idd_avg avg vdda_src#branch from=$&t1 to=$&t2
 let idd_ma = abs(idd_avg) * 1e3
 let window = (time ge t1) * (time le t2)
