@@ -1,0 +1,82 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it, working from the
+requirements and the plan alone. Eight faults were shown (R1 to R8) and the plan was fixed as each
+row says. A second reading of the plan added two cases (C1 and C2). Each row names the bench, row or
+run that covers it, and says what is not covered yet. Rows are those of ``signoff/felspar_loop.toml``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The offset budget used a matching constant far below the kit's (pfet_01v8_lvt 10.9 mV·µm), so
+       a pair of 20 µm² devices alone gave 3σ of 10.3 mV against 6 mV.
+     - serious
+     - Input devices of 200 µm², fold sinks of 470 µm² at gm/ID of 5, PMOS sources of 160 µm².
+     - ``offset_3sigma`` (40 fixed-seed samples at tt, ss_cold and ff_hot).
+   * - R2
+     - In the pm and offset decks the summing nodes, the CMFB control node and the T network's middle
+       node touch only capacitors, so the operating point at ss_cold biased a dead OTA.
+     - serious
+     - The decks hold those nodes at their clocked values through 1 GΩ and print the input and output
+       common-mode errors; the margin or offset is printed only when both are within 20 mV. The holds
+       are 1 GΩ, not the planned 1 TΩ, because ngspice's junction gmin and off-switch leakage at
+       ff_hot pulled 1 TΩ holds to a rail. The holds sit six decades below the loops' crossover.
+     - ``pm_cm_in``, ``pm_cm_out``, ``offset_cm_out``, and the pm_int2 deck's own check.
+   * - R3
+     - RST parked the OTA outputs at VCM and emptied Ci's common-mode charge, so the tail lost its
+       headroom on release at ss_cold.
+     - moderate
+     - RST shorts each integrator's outputs together and ties its summing nodes to VCM.
+     - ``startup_int1`` and ``startup_int2`` (RST held low, outputs from either rail); the loop benches
+       release RST in the hold phase of clock 8.
+   * - R4
+     - The hold phase (β near 0.95, light load) is the less stable loop, and no bench measured it.
+     - moderate
+     - Non-dominant poles placed for the hold phase; both OTAs' margins are printed in both phases.
+     - ``pm_ota``, ``pm_hold``, ``pm_int2``, ``pm_int2_hold`` in both modes.
+   * - R5
+     - MODE and CLK changed in no defined order, and the decimator marked partial sums as valid.
+     - moderate
+     - A speed change is made under reset; the decimator holds data_valid low for three words.
+     - Not covered yet: the decimator and the mode-change run are not built (``decimator`` in the
+       open items).
+   * - R6
+     - OTA1 noise left out the fold sinks' flicker, and the SNDR figure was a best case.
+     - moderate
+     - Sinks of 470 µm² at gm/ID of 5, Cs1 of 2 pF, SNDR carried at the edge of the g1 window.
+     - Not covered yet: ``model_sndr`` needs the model (``model`` in the open items).
+   * - R7
+     - Switch conduction ignored body effect, so the LVT input gate read 12 to 20 kΩ at ss_cold.
+     - moderate
+     - Input gates of W/L 30 a device, VREFP PMOS with its n-well on VREFP.
+     - ``switch_input`` (5 kΩ) and ``switch_ref`` (1 kΩ) at every corner, and ``settle_fast`` and
+       ``settle_slow`` at ss_cold.
+   * - R8
+     - With 2 by 2 µm T units, g1 left its window across the capacitor corners.
+     - minor
+     - 5 by 5 µm units for the T network's series and shunt capacitors.
+     - Not covered by a row yet: g1c from a clocked scratch run was 1.58e-3, 1.61e-3 and 1.55e-3 at
+       tt, ss_cold and ff_hot (schematic). The extracted figure needs the layout and the model.
+   * - C1
+     - Rows written for the extracted first integrator (pm, settle, the model's fits and g1) can pass
+       on the schematic, while only the 80 ns settling row would be repeated on the layout.
+     - serious
+     - Those rows must run on the netlist extracted in the same CI run, and fail when it is missing.
+     - Not built yet: ``int1_layout``, ``int1_config`` and ``extracted_rows`` in the open items. Until
+       then signoff reports these rows as met on the schematic only.
+   * - C2
+     - The model has no nonlinear gain or output limit, so the SNDR row cannot see distortion from
+       the OTA's gain falling at the -6 dBFS peaks.
+     - moderate
+     - Fit the first OTA's gain against output voltage, its clipping level and the input-dependent
+       sampling error, and put them in the model.
+     - The gain itself is measured: ``gain_ota`` and ``gain_ota_swing`` print the DC gain at zero
+       output and at 0.68 V differential. The model part is not built (``model_distortion``).
