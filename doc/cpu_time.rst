@@ -66,18 +66,19 @@ machine's 8 cores.
      - 16 s
      - 40 samples
    * - loop_fast
-     - 422 s
-     - 490 s
+     - 429 s
+     - 489 s
      - 436 s
      - one run
    * - loop_slow
-     - 467 s
+     - 466 s
      -
      -
      - one run, typical corner only
 
 The full-modulator transients (loop_fast, loop_slow) stay under 10 minutes at every corner, with
-ss_cold the slowest at 8 min 10 s. Their times are those of ``time`` on the same commands.
+ss_cold the slowest at 8 min 9 s. Their times are the user and system time that ``time`` gave for the
+same commands.
 
 The wall time of a whole CI run (``.ci/run`` on a clean clone, 8 cores) is given in the closing note
 of the change that records it, from that run.
