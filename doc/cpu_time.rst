@@ -66,12 +66,12 @@ machine's 8 cores.
      - 16 s
      - 40 samples
    * - loop_fast
-     - 429 s
+     - 430 s
      - 489 s
      - 436 s
      - one run
    * - loop_slow
-     - 466 s
+     - 467 s
      -
      -
      - one run, typical corner only
