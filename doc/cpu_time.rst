@@ -80,5 +80,6 @@ The full-modulator transients (loop_fast, loop_slow) stay under 10 minutes at ev
 ss_cold the slowest at 8 min 9 s. Their times are the user and system time that ``time`` gave for the
 same commands.
 
-The wall time of a whole CI run (``.ci/run`` on a clean clone, 8 cores) is given in the closing note
-of the change that records it, from that run.
+A whole CI run (``.ci/run`` on a clean clone of the same sources with an empty HOME, 8 cores,
+2026-12-23) took 13 min 1 s of wall time and 82 min 30 s of user and system CPU time, ending in
+SIGNOFF OPEN. Its spec check took 515 s and its faults check 259 s.

@@ -39,9 +39,10 @@ the datasheet are not built yet and stand in `signoff/pending`.
 ## Results
 
 Every figure below is from the schematic (no block is drawn yet), from `signoff sim
-signoff/felspar_loop.toml BENCH --corner CORNER` on 2026-12-23, one bench and one corner a run, on
-the sources of this commit. The CPU time of each of those runs is in `doc/cpu_time.rst`. A range
-gives the worst and best over both modes where the row is held in both.
+signoff/felspar_loop.toml BENCH --corner CORNER` on 2026-12-23, one bench and one corner a run. The
+whole CI run of the same sources (`.ci/run` on a clean clone, ending in SIGNOFF OPEN) gave the same
+figures. The CPU time of each run is given in the CPU time document under doc/. A range gives the
+worst and best over both modes where the row is held in both.
 
 | Row | Limit | tt | ss_cold | ff_hot | View |
 | --- | --- | --- | --- | --- | --- |
@@ -81,7 +82,7 @@ The project's own rows hold the budgets of the architecture at every corner unle
 At DC +0.4 the loop benches print the waveform peaks of x1 and x2, switching transients included:
 0.76 V and 0.44 V in fast mode at tt, against state peaks of 0.60 V and 0.41 V for the ideal loop
 over the same clocks. The first OTA runs at 366 µA in fast mode rather than its 250 µA budget,
-because settling needs the larger tail (see `doc/failures.rst`).
+because settling needs the larger tail (see Design failures, under doc/).
 
 ## Blocks
 
