@@ -1,19 +1,5 @@
 * shared body of loop_fast and loop_slow: sources, modulator and measurement
-.include circuits/felspar_int1.spice
-.include circuits/felspar_int2.spice
-.include circuits/felspar_mod.spice
-
-* references, each behind its bench impedance
-vrefp_src vrefp_s 0 1.0
-rrefp vrefp_s vrefp 10
-crefp vrefp 0 100n
-vrefn_src vrefn_s 0 0
-rrefn vrefn_s vrefn 10
-crefn vrefn 0 100n
-vcm_src vcm_s 0 0.5
-rcm vcm_s vcm 10
-ccm vcm 0 100n
-iiref vdda iref 5u
+.include benches/references.inc
 
 * input, 1 kOhm a pin with 20 ns edges
 vinp inp_s 0 pwl(0 0.5 20n {0.5 + u / 2})
