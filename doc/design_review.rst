@@ -63,7 +63,8 @@ run that covers it, and says what is not covered yet. Rows are those of ``signof
      - With 2 by 2 µm T units, g1 left its window across the capacitor corners.
      - minor
      - 5 by 5 µm units for the T network's series and shunt capacitors.
-     - Not covered by a row yet: g1c from a clocked scratch run was 1.58e-3, 1.61e-3 and 1.55e-3 at
+     - Not covered by a row yet: g1c from a clocked run of two first integrators
+       made while sizing (2026-12-23, not committed) was 1.58e-3, 1.61e-3 and 1.55e-3 at
        tt, ss_cold and ff_hot (schematic). The extracted figure needs the layout and the model.
    * - C1
      - Rows written for the extracted first integrator (pm, settle, the model's fits and g1) can pass

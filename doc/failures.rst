@@ -2,7 +2,8 @@ Design failures
 ===============
 
 Each failure met while designing the first transistor cut, with its cause and fix. Figures are from
-the schematic.
+the schematic, from the ``signoff sim`` runs of 2026-12-23 made while sizing each block, at the
+corners named.
 
 First OTA (felspar_ota)
 -----------------------
