@@ -127,7 +127,7 @@ xrefp_n csbot_n dnb vrefp vrefp sky130_fd_pr__pfet_01v8_lvt w=15 l=0.35 ad=4.35 
 xrefn_p csbot_p dn vrefn vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * g1 t network, 5x5 um units, top plates on the middle node
-* one unit each for ca and cb and two of shunt give g1c = 1.59e-3 with the 3 fF estimate below
+* one unit each for ca and cb and two of shunt give g1c = 1.59e-3 with 3 fF of wiring on the middle node
 * x2p feeds the network that ends on sumn, and x2n the one on sump
 xta_p tmid_p tin_p sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xtb_p tmid_p tout_p sky130_fd_pr__cap_mim_m3_1 w=5 l=5
@@ -157,18 +157,5 @@ xrst_sum_p sump rsi vcm vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0
 xrst_sum_n sumn rsi vcm vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xrst_out_n x1p rsi x1n vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xrst_out_p x1p rsib x1n vdda sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
-
-* mim bottom plates over substrate, 0.04 fF/um2
-cw_x1p x1p vssa 160f
-cw_csbot_p csbot_p vssa 40f
-cw_tin_p tin_p vssa 1f
-cw_tout_p tout_p vssa 1f
-cw_x1n x1n vssa 160f
-cw_csbot_n csbot_n vssa 40f
-cw_tin_n tin_n vssa 1f
-cw_tout_n tout_n vssa 1f
-* t middle node, four top plates, one switch drain and wiring
-cw_tmid_p tmid_p vssa 3f
-cw_tmid_n tmid_n vssa 3f
 
 .ends felspar_int1_sc

@@ -21,37 +21,41 @@ xmrcp cmref vcp prep vdda sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48
 xmrcn cmref vcn frep vssa sky130_fd_pr__nfet_01v8 w=3.2 l=0.5 ad=0.928 as=0.928 pd=6.98 ps=6.98
 xmrn frep cmref vssa vssa sky130_fd_pr__nfet_01v8 w=8.4 l=7 ad=2.436 as=2.436 pd=17.38 ps=17.38
 
-* tail, 160 uA fast
-* gm/ID about 8, keeps 0.35 V of headroom at ss -40 C 1.62 V
-xtail tail ib vdda vdda sky130_fd_pr__pfet_01v8 w=160 l=2 nf=16 ad=23.2 as=26.1 pd=164.6 ps=185.2
+* tail, 320 uA fast
+* twice the first cut's current, because slewing after the wrong-way jump set the settling time
+* gm/ID about 8, 10 uA a finger as the bias diode
+xtail tail ib vdda vdda sky130_fd_pr__pfet_01v8 w=320 l=2 nf=32 ad=46.4 as=49.3 pd=329.28 ps=349.86
 
-* input pair, 80 uA a side
-* gm/ID 12 at tt, 14 at ss, 200 um2 a device for offset
+* input pair, 160 uA a side
+* 200 um2 a device for offset, kept at that size to hold the summing-node load
 xinp foldn inp tail tail sky130_fd_pr__pfet_01v8_lvt w=200 l=1 nf=10 ad=29 as=34.8 pd=202.9 ps=243.5
 xinn foldp inn tail tail sky130_fd_pr__pfet_01v8_lvt w=200 l=1 nf=10 ad=29 as=34.8 pd=202.9 ps=243.5
 
-* fold sinks, 160 uA
-* gm/ID 5, 470 um2 for offset and flicker
-xsinkp foldp cmc vssa vssa sky130_fd_pr__nfet_01v8 w=67.2 l=7 nf=8 ad=9.744 as=12.18 pd=69.52 ps=86.9
-xsinkn foldn cmc vssa vssa sky130_fd_pr__nfet_01v8 w=67.2 l=7 nf=8 ad=9.744 as=12.18 pd=69.52 ps=86.9
+* fold sinks, 320 uA a side
+* gm/ID 5, 20 uA a finger, 940 um2 a device for offset and flicker
+xsinkp foldp cmc vssa vssa sky130_fd_pr__nfet_01v8 w=134.4 l=7 nf=16 ad=19.49 as=21.92 pd=139.04 ps=156.42
+xsinkn foldn cmc vssa vssa sky130_fd_pr__nfet_01v8 w=134.4 l=7 nf=16 ad=19.49 as=21.92 pd=139.04 ps=156.42
 
-* nmos cascodes, 80 uA
+* nmos cascodes, 160 uA a side
 * gm/ID about 15, short for a high fold-node pole
-xcasnp outp vcn foldp vssa sky130_fd_pr__nfet_01v8 w=25.6 l=0.5 nf=8 ad=3.712 as=4.64 pd=27.92 ps=34.9
-xcasnn outn vcn foldn vssa sky130_fd_pr__nfet_01v8 w=25.6 l=0.5 nf=8 ad=3.712 as=4.64 pd=27.92 ps=34.9
+xcasnp outp vcn foldp vssa sky130_fd_pr__nfet_01v8 w=51.2 l=0.5 nf=16 ad=7.424 as=8.352 pd=55.84 ps=62.82
+xcasnn outn vcn foldn vssa sky130_fd_pr__nfet_01v8 w=51.2 l=0.5 nf=16 ad=7.424 as=8.352 pd=55.84 ps=62.82
 
 * pmos cascodes, lvt so that vcp stays above ground at ss
-xcaspp outp vcp srcp vdda sky130_fd_pr__pfet_01v8_lvt w=96 l=0.5 nf=8 ad=13.92 as=17.4 pd=98.32 ps=122.9
-xcaspn outn vcp srcn vdda sky130_fd_pr__pfet_01v8_lvt w=96 l=0.5 nf=8 ad=13.92 as=17.4 pd=98.32 ps=122.9
+xcaspp outp vcp srcp vdda sky130_fd_pr__pfet_01v8_lvt w=192 l=0.5 nf=16 ad=27.84 as=31.32 pd=196.64 ps=221.22
+xcaspn outn vcp srcn vdda sky130_fd_pr__pfet_01v8_lvt w=192 l=0.5 nf=16 ad=27.84 as=31.32 pd=196.64 ps=221.22
 
-* pmos sources, 80 uA
-* gm/ID about 8, 160 um2 for offset
-xsrcp srcp ib vdda vdda sky130_fd_pr__pfet_01v8 w=80 l=2 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
-xsrcn srcn ib vdda vdda sky130_fd_pr__pfet_01v8 w=80 l=2 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
+* pmos sources, 160 uA a side
+* gm/ID about 8, 320 um2 a device for offset
+xsrcp srcp ib vdda vdda sky130_fd_pr__pfet_01v8 w=160 l=2 nf=16 ad=23.2 as=26.1 pd=164.64 ps=185.22
+xsrcn srcn ib vdda vdda sky130_fd_pr__pfet_01v8 w=160 l=2 nf=16 ad=23.2 as=26.1 pd=164.64 ps=185.22
 
 * cmfb sense capacitors, bottom plates on the outputs
-xccp cmc outp sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xccn cmc outn sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+* two units a side speed up the common-mode loop against 20 pF of sink gate on cmc
+xccp1 cmc outp sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xccp2 cmc outp sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xccn1 cmc outn sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xccn2 cmc outn sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * cmfb reference capacitors
 * pair a is charged to vcmo - cmref in p1 and placed across the sense capacitors in p2, pair b the other way round
@@ -100,23 +104,5 @@ xsb13 crbbn p1 outn vssa sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=
 xsb14 crbbn p1b outn vdda sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xsb15 crtbn p1 cmc vssa sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xsb16 crtbn p1b cmc vdda sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-
-* wire loads, estimated
-* fold nodes run across the input quad and the sinks
-cw_foldp foldp vssa 15f
-cw_foldn foldn vssa 15f
-cw_tail tail vssa 10f
-cw_srcp srcp vssa 5f
-cw_srcn srcn vssa 5f
-* outputs, with the metal3 bottom plates of the sense capacitors
-cw_outp outp vssa 20f
-cw_outn outn vssa 20f
-* cmc spans both sink arrays
-cw_cmc cmc vssa 15f
-* reference capacitor bottom plates
-cw_crbap crbap vssa 3f
-cw_crban crban vssa 3f
-cw_crbbp crbbp vssa 3f
-cw_crbbn crbbn vssa 3f
 
 .ends felspar_ota
