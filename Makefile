@@ -3,7 +3,7 @@ CONFIG := signoff/felspar_loop.toml
 INT1_CONFIG := signoff/felspar_int1.toml
 LAYOUT := build/layout/felspar_ota.gds build/layout/felspar_int1_sc.gds
 
-.PHONY: sim test deps layout tables cases crossings
+.PHONY: sim test deps layout plots tables cases crossings
 
 # loop_fast at the typical corner: ones density, supply current and integrator peaks
 sim: deps layout
@@ -30,3 +30,39 @@ tables:
 
 cases:
 	$(PYTHON) tests/make_cases.py
+
+# the datasheet's picture of the drawn first integrator
+plots: layout
+	$(PYTHON) -m pip install -q --disable-pip-version-check matplotlib
+	$(PYTHON) tools/plot_layout.py
+
+# corner crossings outside CI (make -j2 crossings); a failed run does not stop the others, and
+# CROSSINGS_VIEW=--schematic repeats the schematic runs recorded in the crossings document
+CROSSINGS := sweeps/crossings.toml
+CROSSINGS_OUT ?= build/crossings
+CROSSINGS_VIEW ?=
+CROSSINGS_CORNERS := ff_hot_low ss_cold_fastpass ff_hot_slowpass
+CROSSINGS_BENCHES := switches bias clkgen comp gain pm pm_int2 settle g1c startup
+CROSSINGS_RUNS := $(foreach corner,$(CROSSINGS_CORNERS),$(addsuffix .$(corner),$(addprefix crossings.,$(CROSSINGS_BENCHES))))
+
+# modes of each bench; switches has none, g1c and startup run fast mode alone
+BOTH_MODES := --at mode=1,0
+modes_bias := $(BOTH_MODES)
+modes_clkgen := $(BOTH_MODES)
+modes_comp := $(BOTH_MODES)
+modes_gain := $(BOTH_MODES)
+modes_pm := $(BOTH_MODES)
+modes_pm_int2 := $(BOTH_MODES)
+modes_settle := $(BOTH_MODES)
+modes_g1c := --at mode=1
+modes_startup := --at mode=1
+
+.PHONY: $(CROSSINGS_RUNS)
+
+# corner crossings outside CI, one bench and one corner a run, figures in $(CROSSINGS_OUT)/*.txt
+crossings: $(CROSSINGS_RUNS)
+
+$(CROSSINGS_RUNS): $(if $(CROSSINGS_VIEW),,layout)
+	@mkdir -p $(CROSSINGS_OUT)
+	-signoff sim $(CROSSINGS) $(word 2,$(subst ., ,$@)) --corner $(word 3,$(subst ., ,$@)) \
+		$(modes_$(word 2,$(subst ., ,$@))) $(CROSSINGS_VIEW) -j 1 --out $(CROSSINGS_OUT)/$@ > $(CROSSINGS_OUT)/$@.txt 2>&1

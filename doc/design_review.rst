@@ -3,8 +3,9 @@ Design review
 
 The plan was reviewed before design work by reviewers who had no part in it, working from the
 requirements and the plan alone. Eight faults were shown (R1 to R8) and the plan was fixed as each
-row says. A second reading of the plan added two cases (C1 and C2). Each row names the bench, row or
-run that covers it, and says what is not covered yet. Rows are those of ``signoff/felspar_loop.toml``.
+row says. A second reading of the plan added two cases (C1 and C2), and a review of the first
+transistor cut found five more (D1 to D5). Each row names the bench, row or run that covers it, and
+says what is not covered yet. Rows are those of ``signoff/felspar_loop.toml`` unless noted.
 
 .. list-table::
    :header-rows: 1
@@ -46,8 +47,8 @@ run that covers it, and says what is not covered yet. Rows are those of ``signof
      - MODE and CLK changed in no defined order, and the decimator marked partial sums as valid.
      - moderate
      - A speed change is made under reset; the decimator holds data_valid low for three words.
-     - Not covered yet: the decimator and the mode-change run are not built (``decimator`` in the
-       open items).
+     - ``mode_change_density`` at ss_cold (fast to slow under reset, then the slow row's window). The
+       decimator part is not built yet (``decimator`` in the open items).
    * - R6
      - OTA1 noise left out the fold sinks' flicker, and the SNDR figure was a best case.
      - moderate
@@ -63,16 +64,18 @@ run that covers it, and says what is not covered yet. Rows are those of ``signof
      - With 2 by 2 µm T units, g1 left its window across the capacitor corners.
      - minor
      - 5 by 5 µm units for the T network's series and shunt capacitors.
-     - Not covered by a row yet: g1c from a clocked run of two first integrators
-       made while sizing (2026-12-23, not committed) was 1.58e-3, 1.61e-3 and 1.55e-3 at
-       tt, ss_cold and ff_hot (schematic). The extracted figure needs the layout and the model.
+     - ``g1c`` at every corner and ``g1c_spread`` over 40 mismatch samples, both on the extracted
+       first integrator (see D5).
    * - C1
      - Rows written for the extracted first integrator (pm, settle, the model's fits and g1) can pass
        on the schematic, while only the 80 ns settling row would be repeated on the layout.
      - serious
      - Those rows must run on the netlist extracted in the same CI run, and fail when it is missing.
-     - Not built yet: ``int1_layout``, ``int1_config`` and ``extracted_rows`` in the open items. Until
-       then signoff reports these rows as met on the schematic only.
+     - felspar_ota and felspar_int1_sc carry their layout keys in both configurations, and CI draws
+       them (``make layout``) before ``signoff run``, so every bench that holds them simulates their
+       extraction. With the GDS missing, a ``signoff sim`` of the switches bench reported its rows as
+       not measured. The 80 ns settling row also stands in ``signoff/felspar_int1.toml`` with DRC and
+       LVS.
    * - C2
      - The model has no nonlinear gain or output limit, so the SNDR row cannot see distortion from
        the OTA's gain falling at the -6 dBFS peaks.
@@ -81,3 +84,43 @@ run that covers it, and says what is not covered yet. Rows are those of ``signof
        sampling error, and put them in the model.
      - The gain itself is measured: ``gain_ota`` and ``gain_ota_swing`` print the DC gain at zero
        output and at 0.68 V differential. The model part is not built (``model_distortion``).
+   * - D1
+     - settle.sp judged x1 against its value 2 ns before p2 fell. At ss_cold in fast mode it printed
+       77.3 ns, while the same step in a fourfold integrating phase reached 0.05% of its final value
+       only after 81.9 ns.
+     - serious
+     - Each measured integrating phase is stretched fourfold and x1 is judged against the mean of its
+       last 10 ns. The first integrator was then mended (D2).
+     - ``settle_fast`` and ``settle_slow`` at every corner, and ``settle_fast`` in
+       ``signoff/felspar_int1.toml``, all on the extracted first integrator.
+   * - D2
+     - Cs1's charge first lands on the summing nodes and x1 jumps the wrong way, so x1n falls into the
+       cascode's triode region and the output common mode drops by about 110 mV. The bench stepped from
+       x1 = 0 alone, and the step from +0.5 V to 0 took 89.1 ns at ss_cold.
+     - serious
+     - The bench steps 0 to +0.5, +0.5 to 0, 0 to -0.5 and -0.5 to 0 V and prints the worst. The first
+       OTA runs at twice its current (320 µA tail) with four CMFB sense units, which took the worst step
+       to 66.3 ns at ss_cold on the schematic with the first cut's wire estimates.
+     - ``settle_fast`` at every corner on the extracted first integrator, and ``supply_fast``, which
+       carries the extra current.
+   * - D3
+     - pm.sp carried its own copy of the first integrator's network with other switch sizes, so it could
+       never follow the drawn cells.
+     - moderate
+     - The deck instantiates felspar_ota and felspar_int1_sc with their clock pins held and breaks the
+       loop between the OTA's outputs and the array, with felspar_int2_sc as the load.
+     - ``pm_ota``, ``pm_hold``, ``pm_cm_in`` and ``pm_cm_out`` on the extracted cells.
+   * - D4
+     - The README's set-up named a copy of the locked limits from outside the project.
+     - moderate
+     - The README gives two commands, ``make sim`` and ``make test``, and each installs the Python
+       packages it needs and draws the layout.
+     - The CI run of ``.ci/run`` on a clean clone with an empty HOME.
+   * - D5
+     - One 54 fF unit on the T network's middle node moves g1 by +33% or -20%, and no row measured g1.
+     - moderate
+     - A clocked bench of the first integrator with u = -1 and D held at 0 (input and DAC cancel) holds
+       x2 at +0.5 V, 0 and -0.5 V and prints g1c from the drift of x1 a clock.
+     - ``g1c`` (1.2e-3 to 2.0e-3) at every corner and ``g1c_spread`` over 40 samples, on the extracted
+       first integrator. The planted layout fault ``tmid_routed_in_poly`` adds about 130 fF to the
+       middle node and must fail ``g1c``.

@@ -29,6 +29,23 @@ Slow-mode settling run saw only 0.24 V of its 0.5 V step.
   cmc, and the outputs had not reached VCMO after reset. The reference capacitors are 10 by 10 µm,
   and the benches hold reset for 8 clocks.
 
+Settling judged against an unsettled reference (review D1).
+  The first settling bench read x1 2 ns before p2 fell and judged the step against that value. At
+  ss_cold in fast mode it printed 77.3 ns, while the same step judged against a fourfold integrating
+  phase needed 81.9 ns. The bench now stretches every measured integrating phase fourfold and judges
+  against the mean of its last 10 ns.
+
+Settling from the ends of the swing missed 80 ns (review D2).
+  With the stretched phases and steps from 0, +0.5 V and -0.5 V, the first cut took 89.1 ns at ss_cold
+  for the step from +0.5 V to 0 (``signoff sim`` of the settle bench on 2026-12-23, with the first
+  cut's wire estimates restored in a scratch copy). Cs1's charge lands on the summing nodes first, x1
+  jumps the wrong way and x1n falls into the cascode's triode region, and the output common mode then
+  recovers with a time constant near 14 ns that the differential error follows. Three changes were
+  tried at ss_cold in fast mode in the same way: 1.5 times the OTA current gave 75.6 ns, that current
+  with twice the CMFB sense capacitance 74.0 ns, and with four times 74.3 ns. Twice the current with
+  twice the sense capacitance gave 66.3 ns and was kept. It costs 0.31 mA in fast mode, and the
+  modulator draws 0.77 mA against its 1.0 mA limit.
+
 Second OTA (felspar_ota2)
 -------------------------
 
@@ -52,6 +69,73 @@ Wrong comparator decisions in the modulator.
   0.3 ns steps, and the SR latch settled the wrong way for x2 as large as +0.33 V. The integrators
   then ran to 1.2 to 1.6 V differential. With reltol of 1e-4 in the loop decks no decision of 33 was
   wrong and the peaks fell to 0.76 V and 0.44 V. The comparator bench uses 1e-5 for its 1 mV inputs.
+
+Gain at the swing end missed 50 dB at ff, 1.62 V and 85 C (crossing, not mended).
+  The first OTA's gain at 0.68 V differential output is 32.3 dB in fast mode there, because the low
+  output at 0.46 V leaves the NMOS cascode 50 mV once the sink's saturation voltage grows at 85 C.
+  Three repairs on scratch copies reached 37.8 dB at most, each at a cost elsewhere, and none was
+  kept. The crossings document gives them, and the case stands in the open items.
+
+OTA layout (felspar_ota)
+------------------------
+
+Figures are from ``signoff extract`` and ``signoff run --only drc,lvs,pex`` runs of the cell on its
+own on 2026-12-23, while drawing.
+
+Gates of one-finger devices open in LVS.
+  A 0.5 µm gate bar leaves no room for a via1. Every gate strap is now a via stack at least 0.4 µm
+  wide.
+
+An open vdda in the first test cell.
+  The via-stack helper drew no cut when none fitted and said nothing. It now raises an error.
+
+Cuts 5 nm too close.
+  Each cut was snapped to the grid on its own. The first position is snapped and the rest step by an
+  on-grid pitch.
+
+outp, outn and the phases shorted.
+  A sign error in the output trunk's position ran a met2 strap across the whole core. It was found
+  by tracing the metal's connectivity and corrected.
+
+Latch-up rules in Magic (LU.2, LU.3).
+  The sinks and the side PMOS were more than 15 µm from a tap, and the pair's own ring on tail does
+  not count for the other PMOS. Substrate taps now run between the sink rows, and n-well tap strips
+  beside the bias PMOS and the cascodes.
+
+Implant and well gaps.
+  Diffusions 0.3 µm apart left psdm and nsdm gaps under 0.38 µm, and a tap's own 0.18 µm well did
+  not reach the column well (nwell.1, nwell.2a, and hvi.5 in Magic). Rows are 0.4 µm apart, implant
+  bridges the quad's dummies and the tap ends, and the column well is drawn over the taps.
+
+Trunks against capacitors.
+  After compaction the frep and prep trunks and the vcn lane ran within 1.34 µm of capacitors or
+  onto the output trunk. Their positions now follow from the capacitors and trunks, vcn crosses over
+  the capacitors on met4, and frep passes under the switches on met2.
+
+Switched-capacitor array (felspar_int1_sc layout)
+-------------------------------------------------
+
+Figures are from ``signoff extract`` and ``signoff run --only drc,lvs,pex`` runs of the cell on its
+own, and from a g1c run of the drawn cell at tt, all on 2026-12-23 while drawing.
+
+Ring dummies with floating top plates.
+  The met4 bridges between dummy units started 0.035 µm short of the units' top plates, because the
+  plate is 9.53 µm wide (set by the via3 array on its 0.4 µm pitch), not 9.85 µm. LVS showed 56
+  bottom plates on a net of their own. The bridges now start from each unit's real top-plate box.
+
+Seven Ci columns unconnected.
+  The sump and sumn buses ended at x = 152 µm. They now run the full width of the array.
+
+g1c 5.5% low (1.514e-3 against 1.602e-3 on the schematic).
+  The tin_p track ran 1 µm beside the tout_n track for 26 µm, which put 1.87 fF from x2p onto sump
+  beside the T network, whose effective transfer capacitance is only about 13 fF. The input plates now
+  sit in the middle of the T row and the output plates at its ends, so no tin wire runs beside a tout
+  wire. The drawn cell gives 1.577e-3.
+
+Large summing-node and x1 parasitics.
+  Alternating Ci_p and Ci_n columns put 71 fF between sump and sumn, and wide straps over the dummy
+  ring put 227 fF to ground on each x1 node. The columns are now paired and the straps narrowed, which
+  gives 32 fF between the summing nodes and 169 fF from each x1 node to ground.
 
 Testbench faults
 ----------------
