@@ -32,12 +32,14 @@ save v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n)
 let t1 = 10n + 31 * period
 let t2 = 10n + 32 * period
 let tstop = t2 + 1n
+* a step of a hundredth of a clock, as in the loop benches; a fixed 0.5 ns made slow mode four times the work
+let tstep = period / 100
 let cm_error1_mv = 0
 let cm_error2_mv = 0
 foreach start 1 0
   alterparam railsel = $start
   reset
-  tran 0.5n $&tstop
+  tran $&tstep $&tstop
   let cm1 = (v(xdut.x1p) + v(xdut.x1n)) / 2
   let cm2 = (v(xdut.x2p) + v(xdut.x2n)) / 2
   * a failed measure would keep the last start's value, so preset a failing one

@@ -32,11 +32,20 @@ vdnb dnb 0 {vdd}
 
 xdut inp inn vrefp vrefn vcm sump sumn x1p x1n x2p x2n rsi rsib p1 p1b p2 p2b p1d p1db p2d p2db dp dpb dn dnb vdda 0 felspar_int1_sc
 
+* a test current into each bottom plate; the plate carries no other dc current, so the
+* difference of the drops for +1 and -1 uA is twice the switch resistance, wires included
+iplate 0 xdut.csbot_p dc 0
+
 .control
 set num_threads=1
-* the bottom plate carries no dc current, so each switch sits at vds = 0 and gds is its conductance
+alter iplate dc = 1u
 dc vin 0 1.0 0.01
-let ron_input = 1 / (@m.xdut.xin_p_n.msky130_fd_pr__nfet_01v8_lvt[gds] + @m.xdut.xin_p_p.msky130_fd_pr__pfet_01v8_lvt[gds])
+let drop_up = v(xdut.csbot_p) - v(inp)
+set plot_up = $curplot
+alter iplate dc = -1u
+dc vin 0 1.0 0.01
+let drop_down = v(xdut.csbot_p) - v(inp)
+let ron_input = ({$plot_up}.drop_up - drop_down) / 2e-6
 let ron_input_kohm = vecmax(ron_input) / 1e3
 print ron_input_kohm
 
@@ -51,8 +60,14 @@ alter vp2d dc = $&supply
 alter vp2db dc = 0
 alter vdp dc = $&supply
 alter vdpb dc = 0
+alter iplate dc = 1u
 dc vrefp 0.95 1.05 0.01
-let ron_ref = 1 / @m.xdut.xrefp_p.msky130_fd_pr__pfet_01v8_lvt[gds]
+let drop_up = v(xdut.csbot_p) - v(vrefp)
+set plot_up = $curplot
+alter iplate dc = -1u
+dc vrefp 0.95 1.05 0.01
+let drop_down = v(xdut.csbot_p) - v(vrefp)
+let ron_ref = ({$plot_up}.drop_up - drop_down) / 2e-6
 let ron_ref_kohm = vecmax(ron_ref) / 1e3
 print ron_ref_kohm
 .endc

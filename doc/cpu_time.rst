@@ -2,10 +2,10 @@ CPU time
 ========
 
 CPU time of each bench at each corner, from the ``signoff sim signoff/felspar_loop.toml BENCH
---corner CORNER -j 1`` runs of 2026-12-23 that made the figures in the README. Each figure is the
-user and system time of that command and its ngspice processes (``/usr/bin/time``), for every mode
-the bench runs at that corner and, for offset, all 40 samples. Up to six such runs shared the
-machine's 8 cores.
+--corner CORNER -j 1`` runs of 2026-12-23 that made the figures in the README, with felspar_ota and
+felspar_int1_sc extracted. Each figure is the user and system time of that command and its ngspice
+processes (``/usr/bin/time``), for every mode the bench runs at that corner and, where a row has
+samples, all of them. Up to seven such runs shared the machine's 8 cores.
 
 .. list-table::
    :header-rows: 1
@@ -16,70 +16,90 @@ machine's 8 cores.
      - ff_hot
      - Modes or samples
    * - switches
-     - 1 s
-     - 1 s
-     - 1 s
+     - 2 s
+     - 2 s
+     - 2 s
      - one run
-   * - gain
-     - 44 s
-     - 50 s
-     - 47 s
-     - both modes
-   * - clkgen
-     - 19 s
-     - 20 s
-     - 22 s
-     - both modes
-   * - comp
-     - 89 s
-     - 83 s
-     - 78 s
-     - both modes
    * - bias
      - 2 s
      - 2 s
      - 2 s
      - both modes
    * - pm
-     - 3 s
-     - 3 s
-     - 3 s
+     - 12 s
+     - 9 s
+     - 10 s
      - both modes
-   * - pm_int2
-     - 45 s
-     - 46 s
-     - 50 s
-     - both modes
-   * - settle
-     - 81 s
-     - 80 s
-     - 81 s
-     - both modes
-   * - startup
-     - 300 s
-     - 309 s
-     - 301 s
+   * - clkgen
+     - 18 s
+     - 18 s
+     - 20 s
      - both modes
    * - offset
-     - 16 s
-     - 16 s
-     - 16 s
+     - 32 s
+     - 29 s
+     - 26 s
      - 40 samples
+   * - pm_int2
+     - 41 s
+     - 40 s
+     - 43 s
+     - both modes
+   * - comp
+     - 72 s
+     - 68 s
+     - 67 s
+     - both modes
+   * - startup
+     - 144 s
+     - 153 s
+     - 142 s
+     - both modes
+   * - gain
+     - 167 s
+     - 148 s
+     - 179 s
+     - both modes
+   * - settle
+     - 183 s
+     - 181 s
+     - 171 s
+     - both modes
+   * - g1c
+     - 2796 s
+     - 63 s
+     - 56 s
+     - fast mode; at tt one run and 40 samples
+   * - comp_offset
+     - 290 s
+     -
+     -
+     - 40 samples, typical corner only
    * - loop_fast
-     - 430 s
-     - 489 s
-     - 436 s
+     - 983 s
+     - 1073 s
+     - 936 s
      - one run
    * - loop_slow
-     - 467 s
+     - 996 s
      -
      -
      - one run, typical corner only
+   * - mode_change
+     -
+     - 1153 s
+     -
+     - one run, ss_cold only
 
-The full-modulator transients (loop_fast, loop_slow) stay under 10 minutes at every corner, with
-ss_cold the slowest at 8 min 9 s. Their times are the user and system time that ``time`` gave for the
-same commands.
+The settle bench of ``signoff/felspar_int1.toml``, which runs fast mode alone, took 88, 85 and 88 s at
+tt, ss_cold and ff_hot.
 
-A whole CI run (``.ci/run`` on a clean clone of the same sources with an empty HOME, 8 cores,
-2026-12-23) took 13 min 1 s of wall time and 82 min 30 s of user and system CPU time, ending in
-SIGNOFF OPEN. Its spec check took 515 s and its faults check 259 s.
+The extracted first integrator roughly doubles the CPU time of the benches that hold it. The
+full-modulator transients (loop_fast, loop_slow, mode_change) now take 16 to 19 minutes a run,
+against the architecture's budget of 10 minutes, and mode_change at ss_cold is the longest single run
+of CI. The startup bench first stepped at a fixed 0.5 ns and took 528 to 656 s at the three corners.
+It now steps at a hundredth of a clock like the loop benches, which gave 142 to 153 s with every
+figure within its row.
+
+A whole CI run (``.ci/run`` on a clean clone with an empty HOME, 8 cores) is recorded in the README's
+set-up section once made.

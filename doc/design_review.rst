@@ -100,7 +100,8 @@ says what is not covered yet. Rows are those of ``signoff/felspar_loop.toml`` un
      - serious
      - The bench steps 0 to +0.5, +0.5 to 0, 0 to -0.5 and -0.5 to 0 V and prints the worst. The first
        OTA runs at twice its current (320 µA tail) with four CMFB sense units, which took the worst step
-       to 66.3 ns at ss_cold on the schematic with the first cut's wire estimates.
+       to 66.3 ns at ss_cold on the schematic with the first cut's wire estimates, and 70.1 ns with the
+       first integrator extracted.
      - ``settle_fast`` at every corner on the extracted first integrator, and ``supply_fast``, which
        carries the extra current.
    * - D3

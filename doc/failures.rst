@@ -142,6 +142,15 @@ Testbench faults
 
 These were faults of the decks, not of the circuits, and are kept because they cost runs.
 
+- The switches deck read each switch's gds at VDS = 0 by its device name. The extracted netlist
+  renames devices, so the deck failed on the drawn cell, and gds leaves out the model's source and
+  drain resistance, so the first cut's figures (1.30 and 0.61 kΩ at ss_cold) were about half the
+  switches' real resistance. The deck now drives ±1 µA into the bottom plate and takes the switch
+  resistance from the difference of the drops: 2.61 and 0.86 kΩ on the schematic and 2.98 and
+  0.91 kΩ extracted at ss_cold.
+- At ff_hot the startup deck's first-integrator error of 0.51 mV was refused as a figure that seems to
+  lack its unit's prefix. The bench lists both errors as printed as they are.
+
 - The loop decks included felspar_mod alone, so ngspice did not know felspar_int1; every parent is
   now included.
 - The gain deck's common-mode servo had the wrong sign, and at ff_hot its unclamped behavioural

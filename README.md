@@ -13,9 +13,11 @@ selects the speed. Both speeds oversample by 64 from one VDDA of 1.62 to 1.98 V 
 | fast | 1 | 5.12 MHz | 40 kHz | 80 kS/s | full |
 | slow | 0 | 1.28 MHz | 10 kHz | 20 kS/s | one quarter |
 
-This release holds the modulator as first-cut transistors, simulated from schematics with junction
-areas and estimated wire loads. The drawn first integrator, the real-number model, the decimator and
-the datasheet are not built yet and stand in `signoff/pending`.
+This release holds the modulator as transistors, with the first integrator's two cells (felspar_ota
+and felspar_int1_sc) drawn by a gdstk script, checked in Magic and KLayout, matched by netgen and
+simulated from their extracted netlist in every bench that holds them. The other blocks are
+simulated from schematics with junction areas and estimated wire loads. The real-number model, the
+decimator and the datasheet are not built yet and stand in `signoff/pending`.
 
 ## Block diagram
 
@@ -38,59 +40,89 @@ the datasheet are not built yet and stand in `signoff/pending`.
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet), from `signoff sim
-signoff/felspar_loop.toml BENCH --corner CORNER` on 2026-12-23, one bench and one corner a run. The
-whole CI run of the same sources (`.ci/run` on a clean clone, ending in SIGNOFF OPEN) gave the same
-figures. The CPU time of each run is given in the CPU time document under doc/. A range gives the
-worst and best over both modes where the row is held in both.
+Every figure below comes from `signoff sim signoff/felspar_loop.toml BENCH --corner CORNER -j 1`,
+one bench and one corner a run, on 2026-12-23, on the sources of this release. In each bench that
+holds felspar_ota or felspar_int1_sc those cells are extracted (capacitance only) from the layout
+that `make layout` draws, and the rest is schematic, so signoff prints such rows as met on the
+schematic. "Extracted" below means the first integrator is extracted. A range gives the worst and
+best over both modes where the row is held in both.
 
 | Row | Limit | tt | ss_cold | ff_hot | View |
 | --- | --- | --- | --- | --- | --- |
-| ones_density_fast, DC +0.4, 256 clocks | 0.685 to 0.715 | 0.6992 | 0.6992 | 0.6992 | schematic |
-| ones_density_slow, DC -0.4, 256 clocks | 0.285 to 0.315 | 0.3008 | | | schematic |
-| supply_fast | at most 1.0 mA | 0.455 mA | | | schematic |
-| supply_slow | at most 0.25 mA | 0.125 mA | | | schematic |
-| settle_fast, 0.05% of 0.5 V | at most 80 ns | 61.5 ns | 77.3 ns | 55.5 ns | schematic (extracted not built) |
-| settle_slow | at most 320 ns | 188.1 ns | 212.5 ns | 169.4 ns | schematic (extracted not built) |
-| pm_ota, integrating phase | at least 55° | 85.1 to 91.6° | 87.7 to 95.1° | 83.8 to 88.7° | schematic (extracted not built) |
+| ones_density_fast, DC +0.4, 256 clocks | 0.685 to 0.715 | 0.6992 | 0.6992 | 0.6992 | extracted |
+| ones_density_slow, DC -0.4, 256 clocks | 0.285 to 0.315 | 0.3008 | | | extracted |
+| supply_fast | at most 1.0 mA | 0.773 mA | | | extracted |
+| supply_slow | at most 0.25 mA | 0.205 mA | | | extracted |
+| settle_fast, 0.05% of 0.5 V | at most 80 ns | 46.4 ns | 70.1 ns | 41.4 ns | extracted |
+| settle_slow | at most 320 ns | 115.2 ns | 134.5 ns | 104.7 ns | extracted |
+| pm_ota, integrating phase | at least 55° | 88.4 to 102.1° | 93.5 to 98.9° | 85.7 to 97.3° | extracted |
 | pm_int2, integrating phase | at least 55° | 84.8 to 85.6° | 85.6 to 87.4° | 84.1 to 84.4° | schematic |
-| startup_int1, 32 clocks from a rail | at most 20 mV | 1.7 mV | 2.1 mV | 0.9 mV | schematic |
-| startup_int2 | at most 20 mV | 2.6 mV | 8.8 mV | 5.0 mV | schematic |
-| offset_3sigma, 40 samples | within ±6 mV | 3.60 mV | 3.64 mV | 3.57 mV | schematic |
-| offset_3sigma_stretch | within ±3 mV | 3.60 mV | 3.64 mV | 3.57 mV | schematic, unmet stretch row |
+| startup_int1, 32 clocks from a rail | at most 20 mV | 1.15 to 1.21 mV | 0.57 to 1.13 mV | 0.54 to 0.78 mV | extracted |
+| startup_int2 | at most 20 mV | 1.30 to 1.92 mV | 5.73 to 10.89 mV | 1.98 to 3.77 mV | extracted |
+| offset_3sigma, 40 samples | within ±6 mV | 3.04 mV | 3.06 mV | 3.04 mV | extracted |
+| offset_3sigma_stretch | within ±3 mV | 3.04 mV | 3.06 mV | 3.04 mV | extracted, unmet stretch row |
 | model_sndr, model_g1_gain, model_agreement | 72 dB, 2 dB, 10% | | | | model not built |
 | sinc3 and flow rows | | | | | decimator not built |
 
-The project's own rows hold the budgets of the architecture at every corner unless noted.
+settle_fast is also held in `signoff/felspar_int1.toml`, the configuration of the drawn first
+integrator, which adds Magic and KLayout DRC, the LVS match and the extraction. Its `signoff sim`
+runs gave the same 46.4, 70.1 and 41.4 ns.
 
-| Row | Limit | Worst figure |
-| --- | --- | --- |
-| pm_hold, first OTA in the hold phase | at least 55° | 74.7° (ff_hot, slow) |
-| pm_int2_hold | at least 55° | 79.8° (ff_hot, slow) |
-| pm_cm_in, pm_cm_out, offset_cm_out (operating points of those decks) | at most 20 mV | 10.0, 2.9, 5.5 mV |
-| gain_ota, first OTA DC gain at zero output | at least 60 dB | 61.3 dB (ss_cold, slow) |
-| gain_ota_swing, at 0.68 V differential | at least 50 dB | 55.1 dB (tt, fast) |
-| switch_input, input gate, 0 to 1.0 V | at most 5 kΩ | 1.30 kΩ (ss_cold) |
-| switch_ref, VREFP switch | at most 1 kΩ | 0.61 kΩ (ss_cold) |
-| clk_nonoverlap | at least 2 ns | 3.61 ns (ff_hot) |
-| clk_delay, delayed phase after its phase | at least 0.5 ns | 0.90 ns (ff_hot) |
-| comp_decisions, ±1 mV inputs | 16 of 16 | 16 |
-| comp_dout_delay | 2 to 40 ns | 5.8 to 9.9 ns |
-| bias_ib1, bias_ib2 | within 1% | 0.44% |
-| clock, comparator and bias currents at tt | 60/15, 20/5, 40/25 µA | 34.0/8.5, 0.65/0.16, 13.9/13.9 µA |
+The project's own rows hold the architecture's budgets at every corner unless noted.
+
+| Row | Limit | Worst figure | View |
+| --- | --- | --- | --- |
+| pm_hold, first OTA in the hold phase | at least 55° | 71.1° (ss_cold, slow) | extracted |
+| pm_int2_hold | at least 55° | 79.8° (ff_hot, slow) | schematic |
+| pm_cm_in, pm_cm_out, offset_cm_out (operating points of those decks) | at most 20 mV | 5.5, 2.9, 6.7 mV | extracted |
+| gain_ota, first OTA DC gain at zero output | at least 60 dB | 60.7 dB (ss_cold, slow) | extracted |
+| gain_ota_swing, at 0.68 V differential | at least 50 dB | 54.1 dB (tt, fast) | extracted |
+| switch_input, input gate, 0 to 1.0 V | at most 5 kΩ | 2.98 kΩ (ss_cold) | extracted |
+| switch_ref, VREFP switch | at most 1 kΩ | 0.91 kΩ (ss_cold) | extracted |
+| g1c, resonator term of the T network | 1.2e-3 to 2.0e-3 | 1.549e-3 (ff_hot) to 1.615e-3 (ss_cold), 1.577e-3 at tt | extracted |
+| g1c_spread, 40 samples at tt | 1.2e-3 to 2.0e-3 | 1.573e-3 to 1.581e-3 | extracted |
+| int1_cm_mismatch, first integrator output common mode, 40 samples at tt | at most 20 mV | 3.75 mV | extracted |
+| comp_offset, comparator, 3σ of 40 samples at tt | within ±50 mV | 28.1 mV | schematic |
+| mode_change_density, fast to slow under RST, DC -0.4 (ss_cold) | 0.285 to 0.315 | 0.3008 | extracted |
+| clk_nonoverlap | at least 2 ns | 3.61 ns (ff_hot) | schematic |
+| clk_delay, delayed phase after its phase | at least 0.5 ns | 0.90 ns (ff_hot) | schematic |
+| comp_decisions, ±1 mV inputs | 16 of 16 | 16 | schematic |
+| comp_dout_delay | 2 to 40 ns | 5.8 to 9.9 ns | schematic |
+| bias_ib1, bias_ib2 | within 1% | 0.44% | schematic |
+| clock, comparator and bias currents at tt | 60/15, 20/5, 40/25 µA | 34.0/8.5, 0.65/0.16, 13.9/13.9 µA | schematic |
 
 At DC +0.4 the loop benches print the waveform peaks of x1 and x2, switching transients included:
-0.76 V and 0.44 V in fast mode at tt, against state peaks of 0.60 V and 0.41 V for the ideal loop
-over the same clocks. The first OTA runs at 366 µA in fast mode rather than its 250 µA budget,
-because settling needs the larger tail (see Design failures, under doc/).
+0.69 V and 0.44 V in fast mode at tt. The first OTA runs at twice the current of its first cut (a
+320 µA tail in fast mode), because slewing after the wrong-way jump at the start of each integrating
+phase set its settling time at ss_cold (see the design failures document).
+
+The corner crossings are recorded in the crossings document. At ff, 1.62 V and 85 C the first OTA's
+gain at the 0.68 V swing end falls to 32.3 dB in fast mode, which stands in the open items.
+
+## Layout
+
+The first integrator's two leaf cells are drawn by `layout/felspar_int1.py`, which also writes a
+parent that places them side by side for the picture (`make plots` draws doc/felspar_int1_layout.png
+with tools/plot_layout.py). The GDS goes to build/layout and is never committed.
+
+| Cell | Area | Extracted wiring capacitance | Contents |
+| --- | --- | --- | --- |
+| felspar_ota | 11,538 µm² (87.6 × 131.7 µm) | 1,813 fF | common-centroid input quad with dummies in its own n-well on tail, sinks and sources interdigitated (ABBA) with dummies, substrate ring on vssa, CMFB capacitors and switches |
+| felspar_int1_sc | 51,056 µm² (265.6 × 192.2 µm) | 2,259 fF | Cs1 and Ci1 as 20 mirrored columns of 10 × 10 µm units in a ring of 52 dummies, the T network's 5 × 5 µm units in a row over dummies, two switch rows with their clock buses |
+
+Figures are from `signoff run signoff/felspar_int1.toml --only drc,lvs,pex` on 2026-12-23. The
+middle nodes of the T network carry 9 fF to ground each, and g1c on the drawn cell is about 1.5%
+below the schematic's. Magic adds about 9.4 fF between the plates of every 10 × 10 µm unit on top of
+the kit's own edge term, so each extracted capacitor reads 4.5 to 5% high. Cs1 and Ci1 scale alike,
+so b1 and a1 keep their ratio.
 
 ## Blocks
 
 | Cell | File | Contents |
 | --- | --- | --- |
-| felspar_ota | circuits/felspar_ota.spice | first OTA, fully differential folded cascode, pfet_01v8_lvt pair, SC CMFB |
-| felspar_int1_sc | circuits/felspar_int1_sc.spice | Cs1, Ci1, bottom-plate switches, g1 T network, reset switches |
-| felspar_int1 | circuits/felspar_int1.spice | first integrator (parent) |
+| felspar_ota | circuits/felspar_ota.spice | first OTA, fully differential folded cascode, pfet_01v8_lvt pair, SC CMFB (drawn) |
+| felspar_int1_sc | circuits/felspar_int1_sc.spice | Cs1, Ci1, bottom-plate switches, g1 T network, reset switches (drawn) |
+| felspar_int1 | circuits/felspar_int1.spice | first integrator (parent, with the wires between its cells) |
 | felspar_ota2 | circuits/felspar_ota2.spice | second OTA, same topology at lower bias |
 | felspar_int2_sc | circuits/felspar_int2_sc.spice | Cs2, Cd2, Ci2, switches, reset switches |
 | felspar_int2 | circuits/felspar_int2.spice | second integrator (parent) |
@@ -117,20 +149,23 @@ models (`make tables`).
 
 ## Set-up and tests
 
-The project needs ngspice, the sky130A kit under PDK_ROOT, and the `signoff` command of this
-machine, which runs every bench at every corner and judges each figure. Only a last line of
-`SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure stands in `signoff/pending`.
+The project needs ngspice, Magic, netgen, KLayout, the sky130A kit under PDK_ROOT, and the `signoff`
+command of this machine, which runs every bench at every corner, checks the drawn cells and judges
+each figure. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every
+failure stands in `signoff/pending`.
 
-```
-rsync -rl --exclude pending ../shared/lock/ .
-python3 -m pip install numpy pytest
-```
+| Command | What it does |
+| --- | --- |
+| `make sim` | installs the Python packages, draws the layout and runs loop_fast at the typical corner |
+| `make test` | installs the Python packages, draws the layout, runs pytest on the ones-density measurement, prints the open items of `signoff/pending`, then runs `signoff run` on `signoff/felspar_int1.toml` and `signoff/felspar_loop.toml` whole |
+| `make crossings` | the corner crossings, outside CI, recorded in the crossings document |
+| `make plots` | the picture of the drawn first integrator |
 
-The first command refreshes the locked limits, which the project commits. The test command is
-`make test`: it runs pytest on the ones-density measurement, prints the open items of
-`signoff/pending`, and runs `signoff run signoff/felspar_loop.toml` whole. `make sim` runs the
-fast-mode loop at the typical corner. CI runs `.ci/run`, which installs what it uses and then runs
-`make test`.
+CI runs `.ci/run`, which installs what it uses and then runs `make test`.
 
-The planted fault `tests/faults/ota2_cmfb_reference_swapped.patch` swaps VCMO and the nominal bias
-on one of the second OTA's CMFB reference capacitors. The startup_int2 row must catch it.
+Two faults are planted as patches that signoff applies to a copy of the project:
+
+| Patch | Slip | Row that must catch it |
+| --- | --- | --- |
+| tests/faults/ota2_cmfb_reference_swapped.patch | VCMO and the nominal bias swapped on one of the second OTA's CMFB reference capacitors | startup_int2 |
+| tests/faults/tmid_routed_in_poly.patch | the T network's middle node tmid_p strapped in a wide poly run over the field, about 130 fF to ground | g1c, on the extracted first integrator |
