@@ -339,26 +339,26 @@ def rows_box(switches):
     return (x0, min(b[1] for b in boxes), x1, max(b[3] for b in boxes))
 
 
-def clock_buses(cell, names, y0, step, x0, x1):
-    """met1 clock buses from y0 in steps; returns each bus's height."""
+def buses(cell, names, y0, step, x0, x1, layer, width, west_margin):
+    """Horizontal buses from y0 in steps, reaching west to WEST for the carried nets; returns each bus's height."""
     heights = {}
     for index, name in enumerate(names):
         y = y0 + index * step
-        left = WEST[name] - 1.0 if name in WEST else x0
-        horizontal(cell, kit.MET1, y, left, x1, 0.5)
-        mos.label(cell, kit.MET1, (x1 - 1.0, y - 0.25, x1, y + 0.25), name)
+        left = WEST[name] - west_margin if name in WEST else x0
+        horizontal(cell, layer, y, left, x1, width)
+        if layer == kit.MET1:
+            mos.label(cell, kit.MET1, (x1 - 1.0, y - width / 2, x1, y + width / 2), name)
         heights[name] = y
     return heights
+
+
+def clock_buses(cell, names, y0, step, x0, x1):
+    """met1 clock buses, labelled at their east ends."""
+    return buses(cell, names, y0, step, x0, x1, kit.MET1, 0.5, 1.0)
 
 
 def port_buses(cell, names, y0, step, x0, x1):
-    heights = {}
-    for index, name in enumerate(names):
-        y = y0 + index * step
-        left = WEST[name] - 0.5 if name in WEST else x0
-        horizontal(cell, kit.MET4, y, left, x1, 1.5)
-        heights[name] = y
-    return heights
+    return buses(cell, names, y0, step, x0, x1, kit.MET4, 1.5, 0.5)
 
 
 def drop_gates(cell, switches, clocks):

@@ -145,6 +145,16 @@ def strip_centre(placed, index):
     return (box[0] + box[2]) / 2
 
 
+def bands_to_ring(cell, rows, net, ring):
+    """Runs each row's met2 band of net across to the ring's left and right sides."""
+    left_side, _, right_side, _ = ring
+    for row in rows:
+        band = row.band[net]
+        rect(cell, kit.MET2, (left_side[0], band[1], right_side[2], band[3]))
+        for side_box in (left_side, right_side):
+            mos.via_stack(cell, (side_box[0] - 0.05, band[1], side_box[2] + 0.05, band[3]), "met1", "met2")
+
+
 def build():
     """Return the felspar_ota cell, sized from SIZES."""
     cell = gdstk.Cell("felspar_ota")
@@ -382,12 +392,7 @@ def build():
         rect(cell, kit.NWELL, (column[0], column[1], column[2], block_outer[1]))
 
     # vdda rails of the source block
-    left_side, _, right_side, _ = vdda_ring
-    for row in source_placed:
-        band = row.band["vdda"]
-        rect(cell, kit.MET2, (left_side[0], band[1], right_side[2], band[3]))
-        for side_box in (left_side, right_side):
-            mos.via_stack(cell, (side_box[0] - 0.05, band[1], side_box[2] + 0.05, band[3]), "met1", "met2")
+    bands_to_ring(cell, source_placed, "vdda", vdda_ring)
 
     # ib: gate bars of every row and the diode's drain
     x_ib = (top_row.finger[0][0] + top_row.finger[0][2]) / 2
@@ -405,12 +410,7 @@ def build():
         for y_stop in stops:
             via(cell, x, y_stop, "met2", "met3")
         vline(cell, kit.MET3, x, min(stops), max(stops))
-    left_side, _, right_side, _ = pair_ring
-    for row in quad:
-        band = row.band["tail"]
-        rect(cell, kit.MET2, (left_side[0], band[1], right_side[2], band[3]))
-        for side_box in (left_side, right_side):
-            mos.via_stack(cell, (side_box[0] - 0.05, band[1], side_box[2] + 0.05, band[3]), "met1", "met2")
+    bands_to_ring(cell, quad, "tail", pair_ring)
 
     # inputs cross over in the channel: inp on met2, inn on met3
     inp_upper = p1.gate["inp"][0]
