@@ -1,6 +1,10 @@
 felspar_int1 settling of 0.5 V steps of x1, judged against stretched integrating phases
 
 .include circuits/felspar_int1.spice
+* the blocks around the first integrator, for configurations that do not list them as cells
+.include circuits/felspar_bias.spice
+.include circuits/felspar_clkgen.spice
+.include circuits/felspar_int2_sc.spice
 
 .param tclk = {mode > 0.5 ? 195.3125n : 781.25n}
 .param half = {tclk / 2}

@@ -164,3 +164,8 @@ These were faults of the decks, not of the circuits, and are kept because they c
 - In the pm_int2 deck the output common mode was 480 mV off with cmc held at its clocked value,
   because cmc sets the common mode with a gain near 1000 and the Cc loop is open at DC. The deck
   finds the hold by bisection, aiming at the clocked run's output common mode.
+- The first clean-clone CI run failed the spec check of ``signoff/felspar_int1.toml``, because a kind
+  analog configuration counts a row only where every listed cell of its bench is drawn, and the
+  bias block, clock generator and second integrator's sampling network were listed with no layout.
+  The settle deck now includes those three schematics itself, and that configuration lists only the
+  two drawn cells.

@@ -65,8 +65,10 @@ best over both modes where the row is held in both.
 | sinc3 and flow rows | | | | | decimator not built |
 
 settle_fast is also held in `signoff/felspar_int1.toml`, the configuration of the drawn first
-integrator, which adds Magic and KLayout DRC, the LVS match and the extraction. Its `signoff sim`
-runs gave the same 46.4, 70.1 and 41.4 ns.
+integrator, which adds Magic and KLayout DRC, the LVS match and the extraction. There the bias
+block, the clock generator and the second integrator's sampling network are included by the settle
+deck as schematics, and signoff notes them as kit devices in no layout. Its spec check
+(`signoff run signoff/felspar_int1.toml --only spec`) gave the same 46.4, 70.1 and 41.4 ns.
 
 The project's own rows hold the architecture's budgets at every corner unless noted.
 
