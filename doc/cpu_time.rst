@@ -101,5 +101,9 @@ of CI. The startup bench first stepped at a fixed 0.5 ns and took 528 to 656 s a
 It now steps at a hundredth of a clock like the loop benches, which gave 142 to 153 s with every
 figure within its row.
 
-A whole CI run (``.ci/run`` on a clean clone with an empty HOME, 8 cores) is recorded in the README's
-set-up section once made.
+A whole CI run (``.ci/run`` on a clean clone with an empty HOME, 8 cores, 2026-12-23, on the sources
+before the planted layout fault was widened) took 44 min 18 s of wall time and 200 min of user and
+system CPU time, against the aim of 30 minutes. ``signoff/felspar_int1.toml`` took about 2.5
+minutes. In ``signoff/felspar_loop.toml`` the spec check ran mode_change at ss_cold last, alone on
+the machine for its 19 minutes, and the faults check took 211 s. That run failed only its faults
+check, because the layout fault then left g1c inside its window.

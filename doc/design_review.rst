@@ -123,5 +123,5 @@ says what is not covered yet. Rows are those of ``signoff/felspar_loop.toml`` un
      - A clocked bench of the first integrator with u = -1 and D held at 0 (input and DAC cancel) holds
        x2 at +0.5 V, 0 and -0.5 V and prints g1c from the drift of x1 a clock.
      - ``g1c`` (1.2e-3 to 2.0e-3) at every corner and ``g1c_spread`` over 40 samples, on the extracted
-       first integrator. The planted layout fault ``tmid_routed_in_poly`` adds about 130 fF to the
+       first integrator. The planted layout fault ``tmid_routed_in_poly`` adds about 200 fF to the
        middle node and must fail ``g1c``.

@@ -169,3 +169,6 @@ These were faults of the decks, not of the circuits, and are kept because they c
   bias block, clock generator and second integrator's sampling network were listed with no layout.
   The settle deck now includes those three schematics itself, and that configuration lists only the
   two drawn cells.
+- The planted layout fault first ran 6 µm of poly on the T network's middle node, 131 fF to ground,
+  which moved g1c only to 1.26e-3 to 1.35e-3, inside its window, so the clean-clone CI run failed
+  its faults check. The run is now 8.6 µm wide and reaches past the array corner (207 fF).

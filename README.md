@@ -170,4 +170,4 @@ Two faults are planted as patches that signoff applies to a copy of the project:
 | Patch | Slip | Row that must catch it |
 | --- | --- | --- |
 | tests/faults/ota2_cmfb_reference_swapped.patch | VCMO and the nominal bias swapped on one of the second OTA's CMFB reference capacitors | startup_int2 |
-| tests/faults/tmid_routed_in_poly.patch | the T network's middle node tmid_p strapped in a wide poly run over the field, about 130 fF to ground | g1c, on the extracted first integrator |
+| tests/faults/tmid_routed_in_poly.patch | the T network's middle node tmid_p strapped in a wide poly run over the field, about 200 fF to ground | g1c, on the extracted first integrator |
