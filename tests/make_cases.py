@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Write the synthetic bitstream records in tests/cases/ for the ones-density tests."""
+"""Write the synthetic records in tests/cases/ for the ones-density and spectrum tests."""
 
 from pathlib import Path
 
@@ -12,6 +12,13 @@ VDD = 1.8
 DOUT_DELAY = 10e-9
 CLOCKS = 282
 PATTERN = [1, 1, 0, 1, 1, 0, 1, 1, 0, 1]
+
+RECORD = 65536
+TONE_BIN = 103
+SINE = 0.5
+DITHER = 1.0
+SHORTEST = 4096
+MEAN_ONES = 2560
 
 
 def bits_for(pattern, clocks, skip=24):
@@ -75,6 +82,40 @@ def main():
     garbled[500] = garbled[500].replace("e", "x", 1)
     (CASES / "density_0p70_garbled.dat").write_text("\n".join(garbled) + "\n")
     (CASES / "header_only.dat").write_text("time v(clk) v(dout)\n")
+
+    spectrum_cases()
+
+
+def write_values(name, values):
+    (CASES / name).write_text("".join(f"{value:g}\n" for value in values))
+
+
+def dithered_stream(seed=7):
+    # the sign of sine plus uniform dither has the mean SINE sin / DITHER, so its spectrum is known
+    rng = np.random.default_rng(seed)
+    sine = SINE * np.sin(2 * np.pi * TONE_BIN * np.arange(RECORD) / RECORD)
+    return np.where(sine > rng.uniform(-DITHER, DITHER, RECORD), 1, -1)
+
+
+def known_mean_bits(seed=11):
+    bits = np.zeros(SHORTEST, dtype=int)
+    bits[:MEAN_ONES] = 1
+    return np.random.default_rng(seed).permutation(bits)
+
+
+def spectrum_cases():
+    stream = dithered_stream()
+    write_values("spectrum_dither.txt", stream)
+    write_values("spectrum_mean.txt", known_mean_bits())
+
+    (CASES / "spectrum_empty.txt").write_text("")
+    write_values("spectrum_short.txt", stream[:SHORTEST // 2])
+    write_values("spectrum_wrong_length.txt", stream[:-1])
+    write_values("spectrum_not_finite.txt", np.where(np.arange(SHORTEST) == 1000, np.nan, stream[:SHORTEST]))
+
+    garbled = (CASES / "spectrum_dither.txt").read_text().splitlines()
+    garbled[40000] = "-l"
+    (CASES / "spectrum_garbled.txt").write_text("\n".join(garbled) + "\n")
 
 
 if __name__ == "__main__":
