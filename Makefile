@@ -3,7 +3,7 @@ CONFIG := signoff/felspar_loop.toml
 INT1_CONFIG := signoff/felspar_int1.toml
 LAYOUT := build/layout/felspar_ota.gds build/layout/felspar_int1_sc.gds
 
-.PHONY: sim test deps layout plots tables cases crossings
+.PHONY: sim test deps layout plots tables cases crossings sinc3 flow
 
 # loop_fast at the typical corner: ones density, supply current and integrator peaks
 sim: deps layout
@@ -30,6 +30,13 @@ tables:
 
 cases:
 	$(PYTHON) tests/make_cases.py
+
+# the decimator's benches and its routed flow, one run each
+sinc3:
+	signoff sim $(CONFIG) sinc3 -j 1 --out build/sinc3
+
+flow:
+	signoff sim $(CONFIG) flow -j 1 --out build/flow
 
 # the datasheet's picture of the drawn first integrator
 plots: layout
