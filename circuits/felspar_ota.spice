@@ -13,7 +13,7 @@ xmbpc vcp vcn pbias vssa sky130_fd_pr__nfet_01v8 w=3.2 l=0.5 ad=0.928 as=0.928 p
 xmbpb pbias vcn vssa vssa sky130_fd_pr__nfet_01v8 w=1.55 l=7 ad=0.4495 as=0.4495 pd=3.68 ps=3.68
 xmbpd vcp vcp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
-* replica of one folded branch at 1/8 of its current, one finger of each device
+* replica of one folded branch at 1/16 of its width and current
 * cmref is the sink gate voltage that balances the branch, the cmfb reference
 xmrt frep ib vdda vdda sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xmrs prep ib vdda vdda sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
@@ -32,18 +32,18 @@ xinp foldn inp tail tail sky130_fd_pr__pfet_01v8_lvt w=200 l=1 nf=10 ad=29 as=34
 xinn foldp inn tail tail sky130_fd_pr__pfet_01v8_lvt w=200 l=1 nf=10 ad=29 as=34.8 pd=202.9 ps=243.5
 
 * fold sinks, 320 uA a side
-* gm/ID 5, 20 uA a finger, 940 um2 a device for offset and flicker
-xsinkp foldp cmc vssa vssa sky130_fd_pr__nfet_01v8 w=134.4 l=7 nf=16 ad=19.49 as=21.92 pd=139.04 ps=156.42
-xsinkn foldn cmc vssa vssa sky130_fd_pr__nfet_01v8 w=134.4 l=7 nf=16 ad=19.49 as=21.92 pd=139.04 ps=156.42
+* gm/ID 5, 40 uA a finger, 940 um2 a device for offset and flicker
+xsinkp foldp cmc vssa vssa sky130_fd_pr__nfet_01v8 w=134.4 l=7 nf=8 ad=19.49 as=24.36 pd=136.72 ps=170.9
+xsinkn foldn cmc vssa vssa sky130_fd_pr__nfet_01v8 w=134.4 l=7 nf=8 ad=19.49 as=24.36 pd=136.72 ps=170.9
 
 * nmos cascodes, 160 uA a side
 * gm/ID about 15, short for a high fold-node pole
-xcasnp outp vcn foldp vssa sky130_fd_pr__nfet_01v8 w=51.2 l=0.5 nf=16 ad=7.424 as=8.352 pd=55.84 ps=62.82
-xcasnn outn vcn foldn vssa sky130_fd_pr__nfet_01v8 w=51.2 l=0.5 nf=16 ad=7.424 as=8.352 pd=55.84 ps=62.82
+xcasnp outp vcn foldp vssa sky130_fd_pr__nfet_01v8 w=51.2 l=0.5 nf=4 ad=7.424 as=11.136 pd=52.36 ps=78.54
+xcasnn outn vcn foldn vssa sky130_fd_pr__nfet_01v8 w=51.2 l=0.5 nf=4 ad=7.424 as=11.136 pd=52.36 ps=78.54
 
 * pmos cascodes, lvt so that vcp stays above ground at ss
-xcaspp outp vcp srcp vdda sky130_fd_pr__pfet_01v8_lvt w=192 l=0.5 nf=16 ad=27.84 as=31.32 pd=196.64 ps=221.22
-xcaspn outn vcp srcn vdda sky130_fd_pr__pfet_01v8_lvt w=192 l=0.5 nf=16 ad=27.84 as=31.32 pd=196.64 ps=221.22
+xcaspp outp vcp srcp vdda sky130_fd_pr__pfet_01v8_lvt w=192 l=0.5 nf=4 ad=27.84 as=41.76 pd=193.16 ps=289.74
+xcaspn outn vcp srcn vdda sky130_fd_pr__pfet_01v8_lvt w=192 l=0.5 nf=4 ad=27.84 as=41.76 pd=193.16 ps=289.74
 
 * pmos sources, 160 uA a side
 * gm/ID about 8, 320 um2 a device for offset

@@ -12,9 +12,9 @@ import mos
 SIZES = {
     "tail": ("pfet_01v8", 320, 2, 32),                  # xtail
     "pair": ("pfet_01v8_lvt", 200, 1, 10),              # xinp, xinn
-    "sink": ("nfet_01v8", 134.4, 7, 16),                # xsinkp, xsinkn
-    "cascode_n": ("nfet_01v8", 51.2, 0.5, 16),          # xcasnp, xcasnn
-    "cascode_p": ("pfet_01v8_lvt", 192, 0.5, 16),       # xcaspp, xcaspn
+    "sink": ("nfet_01v8", 134.4, 7, 8),                 # xsinkp, xsinkn
+    "cascode_n": ("nfet_01v8", 51.2, 0.5, 4),           # xcasnp, xcasnn
+    "cascode_p": ("pfet_01v8_lvt", 192, 0.5, 4),        # xcaspp, xcaspn
     "source": ("pfet_01v8", 160, 2, 16),                # xsrcp, xsrcn
     "mirror": ("pfet_01v8", 10, 2, 1),                  # xmb, xmbn, xmrt, xmrs
     "bias_cascode": ("nfet_01v8", 3.2, 0.5, 1),         # xmbnd, xmbpc, xmrcn
@@ -30,7 +30,7 @@ SIZES = {
 SENSE_UNITS = 2
 
 # rows that the sink fingers, and the source and tail fingers, are spread over
-SINK_ROWS = 4
+SINK_ROWS = 2
 SOURCE_ROWS = 2
 
 CMFB_CAP = 10.0
@@ -178,7 +178,7 @@ def build():
         sink_taps.append(mos.tap(cell, (sinks[-1].diff[0], y, sinks[-1].diff[2], y + mos.TAP_WIDTH), "p"))
         y += mos.TAP_WIDTH + SPACE
 
-    # bias singles of the nmos cascode line, centred, and the long bias sinks under them
+    # bias singles of the nmos cascode line, centred
     kind, w, l, _ = finger("bias_cascode")
     singles = [mos.transistor(kind, w, l, 1, d="vcn", g="vcn", s="nbias"),
                mos.transistor(kind, w, l, 1, d="vcp", g="vcn", s="pbias"),
@@ -189,10 +189,6 @@ def build():
     bias_sink = mos.Row(kind, w, l, ["vcn", "vcn"], ["nbias", "vssa", "pbias"], bands=["nbias", "vssa", "pbias"])
     kind, w, l, _ = finger("replica_sink")
     replica_sink = mos.transistor(kind, w, l, 1, d="frep", g="cmref", s="vssa")
-    bias_right = centres[1] + 0.6
-    bs = place(cell, bias_sink, bias_right - bias_sink.width, y)
-    rs = place(cell, replica_sink, bias_right + 2 * mos.IMPLANT_ENCLOSURE + SPACE + 0.1, y)
-    y = max(bs.bbox[3], rs.bbox[3]) + SPACE
 
     # nmos cascodes and bias singles, diffusion tops aligned so one vcn line runs over their gate bars
     kind, w, l, nf = finger("cascode_n")
@@ -204,6 +200,10 @@ def build():
     cnp = casn_p.place(cell, ps[0].bbox[0] - SPACE - casn_p.bbox[2], top - casn_p.w)
     cnn = casn_n.place(cell, ps[2].bbox[2] + SPACE - casn_n.bbox[0], top - casn_n.w)
     y_vcn = top + mos.BAR_GAP + mos.BAR_HEIGHT / 2
+
+    # long bias sinks left of the cascodes and above their fold bands, the replica sink right of them
+    bs = place(cell, bias_sink, cnp.bbox[0] - SPACE - bias_sink.bbox[2], cnp.diff[1] + 1.5)
+    rs = place(cell, replica_sink, cnn.bbox[2] + SPACE - replica_sink.bbox[0], y)
 
     # input quad: two rows, gate bars facing a channel that crosses the inputs over
     kind, w, l, nf = finger("pair")
@@ -287,11 +287,11 @@ def build():
     pair_outer = mos.grow(pair_inner, mos.TAP_WIDTH)
     pair_well = rect(cell, kit.NWELL, mos.grow(pair_outer, mos.WELL_ENCLOSURE))
 
-    # pmos cascodes and their bias beside the quad, gate bars on one vcp line
+    # pmos cascodes beside the quad, drains below to meet the output trunks, gate bars on one vcp line
     kind, w, l, nf = finger("cascode_p")
-    casp_p = mos.transistor(kind, w * nf, l, nf, d="outp", g="vcp", s="srcp", bands=["srcp", "outp"],
+    casp_p = mos.transistor(kind, w * nf, l, nf, d="outp", g="vcp", s="srcp", bands=["outp", "srcp"],
                             gate_side={"vcp": "bottom"}, well=False)
-    casp_n = mos.transistor(kind, w * nf, l, nf, d="outn", g="vcp", s="srcn", bands=["srcn", "outn"],
+    casp_n = mos.transistor(kind, w * nf, l, nf, d="outn", g="vcp", s="srcn", bands=["outn", "srcn"],
                             gate_side={"vcp": "bottom"}, well=False)
     kind, w, l, _ = finger("bias_diode")
     diode = mos.transistor(kind, w, l, 1, d="vcp", g="vcp", s="vdda", bands=["vcp", "vdda"],
@@ -302,13 +302,13 @@ def build():
     edge = pair_well[0] - WELL_GAP - mos.WELL_ENCLOSURE - mos.TAP_WIDTH - 0.4
     cpp = place(cell, casp_p, edge - casp_p.width, p_bottom)
     cpn = place(cell, casp_n, -edge, p_bottom)
-    bd = place(cell, diode, cpp.bbox[0] - SPACE - diode.bbox[2], p_bottom)
-    rc = place(cell, replica_cascode, cpn.bbox[2] + SPACE - replica_cascode.bbox[0], p_bottom)
     y_vcp = cpp.diff[1] - mos.BAR_GAP - mos.BAR_HEIGHT / 2
 
-    # switch rows between the bias pmos well taps and the source block's edge
-    x_edge = max(-(bd.bbox[0] - 0.4 - mos.TAP_WIDTH), rc.bbox[2] + 0.4 + mos.TAP_WIDTH) + 0.4
+    # switch rows flush with the sink block, the bias diode and replica cascode just inside their well taps
     gap = 1.6
+    x_edge = sinks[0].diff[2] - tops[1][0].width - gap - bottoms[1][0].width
+    bd = place(cell, diode, -x_edge + 0.8 + mos.TAP_WIDTH - diode.bbox[0], p_bottom)
+    rc = place(cell, replica_cascode, x_edge - 0.8 - mos.TAP_WIDTH - replica_cascode.bbox[2], p_bottom)
     switches = {}
     pad_boxes = []
     for side in (-1, 1):
@@ -452,7 +452,7 @@ def build():
     xc = middle(diode_n)[0]
     rect(cell, kit.MET2, (xc - 0.25, diode_n[1], xc + 0.25, y_vcn))
     x_long = bs.diff[0] + 1.0
-    x_output = cnp.diff[0] - 0.6
+    x_output = cpp.diff[2] + 0.9
     if abs(x_long - x_output) < TRUNK + SPACE + 0.2:
         x_long = x_output + TRUNK + SPACE + 0.2
     bar = bs.gate["vcn"][0]
@@ -460,9 +460,11 @@ def build():
     vline(cell, kit.MET3, x_long, middle(bar)[1], y_vcn)
     via(cell, x_long, y_vcn, "met2", "met3")
 
-    # nbias, pbias: cascode-line singles down to the long sinks
+    # nbias, pbias: long sink bands across the cascode, up to the singles
     for placed, net in ((ps[0], "nbias"), (ps[1], "pbias")):
         x = middle(placed.diff)[0]
+        band = bs.band[net]
+        rect(cell, kit.MET2, (band[2], band[1], x + PAD / 2, band[3]))
         band_via(cell, x, placed.band[net])
         band_via(cell, x, bs.band[net])
         vline(cell, kit.MET3, x, middle(placed.band[net])[1], middle(bs.band[net])[1])
@@ -471,14 +473,19 @@ def build():
     x_rep = middle(ps[2].diff)[0]
     x_frep_local = x_rep - 0.35
     x_cmref = x_rep + 0.45
-    stops = [middle(ps[2].band["frep"])[1], middle(rs.band["frep"])[1]]
+    band = rs.band["frep"]
+    rect(cell, kit.MET2, (x_frep_local - PAD / 2, band[1], band[0], band[3]))
+    stops = [middle(ps[2].band["frep"])[1], middle(band)[1]]
     for y_stop in stops:
         via(cell, x_frep_local, y_stop, "met2", "met3")
     vline(cell, kit.MET3, x_frep_local, stops[0], stops[1])
     cmref_top = middle(ps[2].band["cmref"])[1]
     via(cell, x_cmref, cmref_top, "met2", "met3")
     bar = rs.gate["cmref"][0]
-    via(cell, x_cmref, middle(bar)[1], "met1", "met3")
+    x_bar = bar[0] + PAD / 2
+    via(cell, x_bar, middle(bar)[1], "met1", "met2")
+    hline(cell, kit.MET2, x_cmref, x_bar, middle(bar)[1], mos.GATE_METAL)
+    via(cell, x_cmref, middle(bar)[1], "met2", "met3")
 
     # prep to the replica pmos cascode
     band = source_placed[0].band["prep"]
@@ -531,7 +538,7 @@ def build():
     via(cell, 0.0, middle(bars[-1])[1], "met3", "met4")
 
     # outputs: pmos cascode drain, nmos cascode drain and the cmfb on one trunk a side
-    x_out = -(cnp.diff[0] - 0.6)
+    x_out = -x_output
     n_bar = switches[-1]["n"][0].gate["p2"][0]
     y_p2 = middle(n_bar)[1]
     y_column = y_p2 - mos.GATE_METAL / 2 - SPACE - PAD / 2
