@@ -112,6 +112,24 @@ Trunks against capacitors.
   onto the output trunk. Their positions now follow from the capacitors and trunks, vcn crosses over
   the capacitors on met4, and frep passes under the switches on met2.
 
+Extracted benches too slow for CI.
+  Magic extracts every finger as its own transistor, so the drawn OTA simulated as 240 devices against
+  63 in its schematic, and every bench holding it ran about twice as long as on the schematic
+  (loop_fast 983 CPU-s at tt). The sinks went from 16 to 8 fingers a side, the NMOS cascodes from 16 to
+  4 and the PMOS cascodes from 16 to 4, at the same widths and lengths, which gives 172 devices (DRC
+  clean, LVS match). The settle bench at ss_cold fell from 181 to 148 CPU-s and g1c at tt from 68 to
+  54 s (``signoff sim`` runs of 2026-12-23, one bench a run on a shared machine). The 12.8 µm cascode
+  fingers sit in another width bin than the 3.2 µm replica cascode, so the output common mode moved by
+  about 1.8 mV (pm_cm_out 3.3 mV at ss_cold, limit 20 mV). This was kept.
+
+Wider source and tail fingers broke the mirror ratio (not kept).
+  Moving the four 10 µm mirror singles into a row of their own and drawing the tail and sources as
+  20 µm fingers took the OTA to 140 devices with DRC and LVS clean, but a 10 µm diode does not mirror
+  exactly into 20 µm fingers of this kit. The tail and source currents fell by 2.2% (fast) to 3.6%
+  (slow) in a ``.op`` of the extracted OTA at tt, and the common-mode errors grew to 6 to 9 mV
+  (pm_cm_out, offset_cm_out, startup_int1). The CPU time gained was unclear on a shared machine. The
+  source block keeps its 10 µm fingers.
+
 Switched-capacitor array (felspar_int1_sc layout)
 -------------------------------------------------
 
