@@ -1,0 +1,166 @@
+#!/usr/bin/env python3
+"""Command benches of the real-number model: model (SNDR and g1 gain) and agreement (x1 against transistors)."""
+
+import argparse
+import math
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+MODEL = Path(__file__).resolve().parent
+sys.path.insert(0, str(MODEL))
+import fit  # noqa: E402
+import spectrum  # noqa: E402
+import spice  # noqa: E402
+
+AMPLITUDE = 0.5
+TONE_BIN = 103
+POINTS = 65536
+WARMUP = 1024
+
+# agreement: reset, warm-up and measured clocks of the transistor run, sine period in clocks
+AGREEMENT_RESETS = 8
+AGREEMENT_WARMUP = 16
+AGREEMENT_CLOCKS = 160
+AGREEMENT_CYCLE = 40
+
+
+class BenchError(Exception):
+    pass
+
+
+def verilog_real(value):
+    text = repr(float(value))
+    if not math.isfinite(float(value)):
+        raise BenchError(f"parameter value {value} is not finite")
+    return text
+
+
+def build(folder, parameters):
+    """Verilates the model with these parameters in its own folder; returns the harness."""
+    folder = Path(folder)
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    command = ["verilator", "--cc", "--exe", "--build", "-j", "1", "--top-module", "felspar_mod", "-Wall",
+               "--Mdir", "obj", "-o", "felspar_mod_tb",
+               # the runtime library need not be fast, and -O0 halves the build
+               "-MAKEFLAGS", "OPT_SLOW=-O0 OPT_FAST=-O1 OPT_GLOBAL=-O0",
+               str(MODEL / "felspar_mod.sv"), str(MODEL / "felspar_mod_tb.cpp")]
+    command += [f"-G{name}={verilog_real(value)}" for name, value in parameters.items()]
+    with open(folder / "verilator.log", "w") as log:
+        result = subprocess.run(command, cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    binary = folder / "obj" / "felspar_mod_tb"
+    if result.returncode != 0 or not binary.exists():
+        raise BenchError(f"verilator failed, see {folder / 'verilator.log'}")
+    return binary
+
+
+def run(binary, arguments):
+    result = subprocess.run([str(binary)] + arguments, cwd=binary.parent.parent, capture_output=True, text=True)
+    if result.returncode != 0:
+        raise BenchError(f"{binary} {' '.join(arguments)}: {result.stderr.strip() or 'failed'}")
+
+
+def print_parameters(parameters, report):
+    for name, value in {**parameters, **report}.items():
+        print(f"fit {name}: {value:.6g}")
+
+    # elsewhere the clocked run leaves about 10 uV a clock unexplained; far more than that means
+    # the first integrator does something the regression does not hold, and g1c and offset1 are loose
+    if report["clocked_residual_v"] > 50e-6:
+        print(f"fit warning: the clocked run leaves {report['clocked_residual_v'] * 1e6:.0f} uV a clock "
+              "unexplained, so g1c and offset1 are uncertain")
+
+
+def model_bench(work):
+    mode = spice.mode_from_environment()
+    parameters, report = fit.fit(mode, work / "fit")
+    print_parameters(parameters, report)
+
+    # the loop as fitted, then without noise at the fitted g1c and at g1c = 0
+    quiet = {**parameters, "noise1": 0.0, "noise2": 0.0}
+    variants = {"loop": parameters, "quiet": quiet, "quiet_no_g1": {**quiet, "g1c": 0.0}}
+    records = {}
+    for name, values in variants.items():
+        binary = build(work / name, values)
+        bits = work / name / "bits.txt"
+        run(binary, ["--amplitude", str(AMPLITUDE), "--bin", str(TONE_BIN), "--points", str(POINTS),
+                     "--warmup", str(WARMUP), "--bits", str(bits), "--x1", str(work / name / "x1.txt")])
+        records[name] = spectrum.read_record(bits)
+
+    x1 = np.loadtxt(work / "loop" / "x1.txt")
+    print(f"model peak |x1|: {np.max(np.abs(x1)):.4f} V")
+    quiet_sndr = spectrum.sndr_db(records["quiet"], TONE_BIN)
+    print(f"model sndr without noise: {quiet_sndr:.2f} dB")
+    sndr = spectrum.sndr_db(records["loop"], TONE_BIN)
+    with_g1 = spectrum.inband_noise(records["quiet"], TONE_BIN)
+    without_g1 = spectrum.inband_noise(records["quiet_no_g1"], TONE_BIN)
+    if with_g1 <= 0 or without_g1 <= 0:
+        raise BenchError("no in-band noise in a record")
+    print(f"sndr_db = {sndr:.3f}")
+    print(f"g1_gain_db = {10 * math.log10(without_g1 / with_g1):.3f}")
+
+
+def agreement_bench(work):
+    mode = 1
+    parameters, report = fit.fit(mode, work / "fit")
+    print_parameters(parameters, report)
+
+    # transistors
+    period = fit.clock_period(mode)
+    t0 = 10e-9
+    clocks = AGREEMENT_RESETS + AGREEMENT_WARMUP + AGREEMENT_CLOCKS
+    folder = work / "transistors"
+    spice.run_deck("agreement.sp", folder, {
+        "period": period, "t0": t0, "clocks": clocks, "resets": AGREEMENT_RESETS,
+        "amplitude": AMPLITUDE, "cycle": AGREEMENT_CYCLE})
+    record = spice.read_wrdata(folder / "agreement.dat", ["x1p", "x1n"])
+    held_clocks = np.arange(AGREEMENT_RESETS + AGREEMENT_WARMUP + 1, clocks + 1)
+    held_times = t0 + (held_clocks + 0.45) * period
+    if held_times[-1] > record["time"][-1]:
+        raise BenchError("the transistor run ends before its last held x1")
+    x1_transistors = np.interp(held_times, record["time"], record["x1p"] - record["x1n"])
+
+    # the model, with the input each clock samples at the end of its phase 1
+    samples = np.arange(AGREEMENT_WARMUP + AGREEMENT_CLOCKS)
+    u = AMPLITUDE * np.sin(2 * np.pi * (samples + 0.5) / AGREEMENT_CYCLE)
+    model_folder = work / "model"
+    binary = build(model_folder, parameters)
+    np.savetxt(model_folder / "input.txt", u, fmt="%.9e")
+    run(binary, ["--input", str(model_folder / "input.txt"), "--warmup", str(AGREEMENT_WARMUP),
+                 "--points", str(AGREEMENT_CLOCKS), "--x1", str(model_folder / "x1.txt")])
+    x1_model = np.loadtxt(model_folder / "x1.txt", ndmin=1)
+    if x1_model.shape != x1_transistors.shape or not np.all(np.isfinite(x1_model)):
+        raise BenchError(f"model wrote {x1_model.shape[0]} values of x1, {x1_transistors.shape[0]} expected")
+    np.savetxt(work / "x1_held.txt", np.column_stack([held_clocks, x1_transistors, x1_model]), fmt="%.6e",
+               header="clock x1_transistors x1_model")
+
+    rms_transistors = float(np.sqrt(np.mean(x1_transistors ** 2)))
+    rms_model = float(np.sqrt(np.mean(x1_model ** 2)))
+    if rms_transistors <= 0:
+        raise BenchError("the transistors' x1 is zero")
+    matching = float(np.mean(np.sign(x1_model) == np.sign(x1_transistors)))
+    print(f"x1 rms: transistors {rms_transistors:.5f} V, model {rms_model:.5f} V, same sign {matching:.3f}")
+    print(f"rms_error_pct = {abs(rms_model - rms_transistors) / rms_transistors * 100:.3f}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("bench", choices=["model", "agreement"])
+    args = parser.parse_args(argv)
+    try:
+        env = spice.environment()
+        work = Path(env["SIGNOFF_DIR"]) / args.bench
+        (model_bench if args.bench == "model" else agreement_bench)(work)
+    except (BenchError, fit.FitError, spice.SimulationError, OSError, ValueError) as error:
+        print(f"{args.bench}: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

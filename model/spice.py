@@ -1,0 +1,104 @@
+"""ngspice runs of the deck templates in benches/model, inside the signoff run folder."""
+
+import os
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+TEMPLATES = ROOT / "benches" / "model"
+
+SPICEINIT = """set num_threads=1
+set ng_nomodcheck
+set norefvalue
+set numdgt=10
+set ngbehavior=hsa
+"""
+
+
+class SimulationError(Exception):
+    pass
+
+
+def environment():
+    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER", "SIGNOFF_TEMP", "SIGNOFF_VDD")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise SimulationError("not run by signoff: " + ", ".join(missing) + " unset")
+    return {name: os.environ[name] for name in names}
+
+
+def mode_from_environment():
+    text = os.environ.get("SIGNOFF_MODE")
+    if text is None:
+        raise SimulationError("SIGNOFF_MODE unset: the row must set at = {mode = ...}")
+    mode = float(text)
+    if mode not in (0.0, 1.0):
+        raise SimulationError(f"mode {text} is neither 0 nor 1")
+    return int(mode)
+
+
+def run_deck(template, folder, params, sources="", log_name=None):
+    """Fill a template and run it in folder; returns the folder."""
+    env = environment()
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(SPICEINIT)
+
+    text = (TEMPLATES / template).read_text()
+    cells = f".include {env['SIGNOFF_HEADER']}\n.include {env['SIGNOFF_NETLIST']}"
+    param_lines = "\n".join(f".param {name} = {value!r}" if isinstance(value, float) else f".param {name} = {value}"
+                            for name, value in params.items())
+    for marker, value in (("@CELLS@", cells), ("@PARAMS@", param_lines), ("@SOURCES@", sources),
+                          ("@ROOT@", str(ROOT))):
+        text = text.replace(marker, value)
+    deck = folder / template
+    deck.write_text(text)
+
+    log = folder / (log_name or Path(template).with_suffix(".log").name)
+    with open(log, "w") as handle:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle,
+                                stderr=subprocess.STDOUT)
+    output = log.read_text(errors="replace")
+    if result.returncode != 0:
+        raise SimulationError(f"ngspice failed on {deck} (exit {result.returncode}), see {log}")
+    for line in output.splitlines():
+        lowered = line.lower()
+        if lowered.startswith("error") or "simulation(s) aborted" in lowered or "timestep too small" in lowered:
+            raise SimulationError(f"{deck}: {line.strip()}")
+    return folder
+
+
+def read_wrdata(path, columns):
+    """wrdata with wr_singlescale and wr_vecnames: a header, then time and the vectors."""
+    path = Path(path)
+    if not path.exists():
+        raise SimulationError(f"{path} was not written")
+    with open(path) as handle:
+        header = handle.readline().split()
+    data = np.loadtxt(path, skiprows=1, ndmin=2)
+    if data.shape[0] < 2 or data.shape[1] != len(columns) + 1 or not np.all(np.isfinite(data)):
+        raise SimulationError(f"{path}: expected time and {len(columns)} finite columns, got {data.shape}")
+    if len(header) != data.shape[1]:
+        raise SimulationError(f"{path}: header {header} does not match the data")
+    record = {"time": data[:, 0]}
+    for index, name in enumerate(columns, start=1):
+        record[name] = data[:, index]
+    return record
+
+
+def printed_values(log_path, names):
+    """name = value lines of an ngspice log."""
+    values = {}
+    for line in Path(log_path).read_text(errors="replace").splitlines():
+        fields = line.split("=")
+        if len(fields) == 2 and fields[0].strip() in names:
+            try:
+                values[fields[0].strip()] = float(fields[1].split()[0])
+            except (ValueError, IndexError):
+                pass
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise SimulationError(f"{log_path}: no value printed for {', '.join(missing)}")
+    return values
