@@ -3,7 +3,7 @@ CONFIG := signoff/felspar_loop.toml
 INT1_CONFIG := signoff/felspar_int1.toml
 LAYOUT := build/layout/felspar_ota.gds build/layout/felspar_int1_sc.gds
 
-.PHONY: sim test deps layout plots tables cases crossings sinc3 flow
+.PHONY: sim test deps layout plots tables cases crossings sinc3 flow records
 
 # loop_fast at the typical corner: ones density, supply current and integrator peaks
 sim: deps layout
@@ -38,10 +38,20 @@ sinc3:
 flow:
 	signoff sim $(CONFIG) flow -j 1 --out build/flow
 
-# the datasheet's picture of the drawn first integrator
+# the fitted model's long records and the transistor overload run, outside CI, recorded in the
+# long-records document
+RECORDS_OUT ?= build/records
+records: deps layout
+	signoff sim sweeps/records.toml model_amplitude --corner tt --at mode=1,0 -j 2 --out $(RECORDS_OUT)/amplitude
+	signoff sim sweeps/records.toml model_tones --corner tt,ss_cold,ff_hot --at mode=1,0 -j 2 --out $(RECORDS_OUT)/tones
+	signoff sim sweeps/records.toml model_recovery --corner tt -j 1 --out $(RECORDS_OUT)/recovery
+	signoff sim sweeps/records.toml recovery --corner tt -j 1 --out $(RECORDS_OUT)/recovery_transistors
+
+# the datasheets' pictures: the drawn first integrator, and the curves of `make records`
 plots: layout
 	$(PYTHON) -m pip install -q --disable-pip-version-check matplotlib
 	$(PYTHON) tools/plot_layout.py
+	$(PYTHON) tools/plot_datasheet.py $(RECORDS_OUT)/amplitude
 
 # corner crossings outside CI (make -j2 crossings); a failed run does not stop the others, and
 # CROSSINGS_VIEW=--schematic repeats the schematic runs recorded in the crossings document

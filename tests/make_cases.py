@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Write the synthetic records in tests/cases/ for the ones-density and spectrum tests."""
+"""Write the synthetic records in tests/cases/ for the ones-density, spectrum and recovery tests."""
 
 from pathlib import Path
 
@@ -84,6 +84,29 @@ def main():
     (CASES / "header_only.dat").write_text("time v(clk) v(dout)\n")
 
     spectrum_cases()
+    recovery_cases()
+
+
+def recovery_record(name, outside_until):
+    # x1 and x2 change 20 ns after each rising edge and are read late in the clock's first half;
+    # x2 stands at 0.6 V, over its 0.52 V limit, in clocks 60 to outside_until - 1
+    clock = clock_points()
+    points = [(0.0, 0.0, 0.0)]
+    for j in range(CLOCKS):
+        x2 = 0.6 if 60 <= j < outside_until else 0.3 * (-1) ** j
+        change = j * PERIOD + 5e-9 + 20e-9
+        points += [(change, 0.1, points[-1][2]), (change + EDGE, 0.1, x2)]
+    times = np.array([point[0] for point in points])
+    grid = np.unique(np.concatenate([clock[0], times]))
+    data = np.column_stack([grid, np.interp(grid, *clock), np.interp(grid, times, [p[1] for p in points]),
+                            np.interp(grid, times, [p[2] for p in points])])
+    lines = ["time v(clk) x1 x2"] + [f"{t:.9e} {c:.6e} {a:.6e} {b:.6e}" for t, c, a, b in data]
+    (CASES / name).write_text("\n".join(lines) + "\n")
+
+
+def recovery_cases():
+    recovery_record("recovery_81.dat", 81)
+    recovery_record("recovery_never.dat", CLOCKS)
 
 
 def write_values(name, values):
