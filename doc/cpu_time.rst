@@ -107,3 +107,45 @@ system CPU time, against the aim of 30 minutes. ``signoff/felspar_int1.toml`` to
 minutes. In ``signoff/felspar_loop.toml`` the spec check ran mode_change at ss_cold last, alone on
 the machine for its 19 minutes, and the faults check took 211 s. That run failed only its faults
 check, because the layout fault then left g1c inside its window.
+
+Model, decimator and smaller OTA
+--------------------------------
+
+The benches added with the real-number model and the decimator, each from one ``signoff sim
+signoff/felspar_loop.toml BENCH --corner CORNER -j 1`` run of 2026-12-23 under ``/usr/bin/time``
+(user time), with the drawn OTA at 172 transistors and up to eight runs sharing the machine.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - tt
+     - ss_cold
+     - ff_hot
+     - Modes
+   * - model
+     - 214 s
+     - 239 s
+     - 214 s
+     - both modes; the fit takes about 95 s a mode, the Verilator build and three runs of 66,560
+       clocks the rest
+   * - agreement
+     - 489 s
+     - 543 s
+     - 463 s
+     - fast mode, 184 transistor clocks and one model run
+   * - sinc3
+     - 19 s
+     -
+     -
+     - no corners
+   * - flow
+     - 165 s
+     -
+     -
+     - no corners, on two cores (2 min wall)
+
+Drawing the first OTA's sinks and cascodes with fewer, wider fingers took its extracted netlist from
+240 to 172 transistors, and the settle bench at ss_cold from 181 to 148 s, g1c at tt from 68 to 54 s a
+run and gain at ss_cold from 154 to 141 s (runs on a shared machine, see the design failures
+document).

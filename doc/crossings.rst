@@ -263,13 +263,41 @@ Lowering the fold nodes puts the sinks into triode at rest, and halving the sink
 gains only 5 dB at the swing end. At 1.62 V the output common mode of 0.81 V leaves 0.47 V below the
 low output at the -6 dBFS peak for a sink at gm/ID of 5 and its cascode, which is not enough when
 the sink's saturation voltage grows at 85 C. The case stands in the open items, and its effect on
-SNDR is for the model to show (the first OTA's gain against output voltage is one of its fits).
+SNDR is shown by the model below.
 
 Every other figure meets its row at every crossing.
+
+Model at the crossing
+---------------------
+
+``signoff sim sweeps/crossings.toml model --corner ff_hot_low --at mode=1,0 -j 1`` on 2026-12-23 fitted
+the model at ff, 1.62 V and 85 C from block runs with the first integrator extracted (felspar_ota at
+172 transistors). The fit reads the first OTA's gain as 60.0 dB at rest and 32.1 dB at 0.68 V in fast
+mode, as the gain bench did on the schematic, and 60.2 and 57.0 dB in slow mode.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Mode
+     - sndr_db (at least 72 dB)
+     - g1_gain_db (at least 2 dB)
+     - g1c
+   * - fast
+     - 72.20
+     - 2.15
+     - from a clocked run that left 129 µV a clock unexplained (fit warning)
+   * - slow
+     - 72.67
+     - 1.79
+     - 1.540e-3
+
+The SNDR holds 72 dB in both modes, with 0.20 dB to spare in fast mode, where the low gain at the
+swing ends costs distortion. The g1 gain misses its 2 dB in slow mode by 0.21 dB at this crossing,
+and stands in the open items with the gain case.
 
 Not run
 -------
 
 The whole-modulator benches (loop_fast, loop_slow, mode_change), the mismatch benches (offset and
-comp_offset) and startup in slow mode were not run at the crossings. No crossing has yet been run
-on the extracted first integrator.
+comp_offset) and startup in slow mode were not run at the crossings. Apart from the model run above,
+no crossing has yet been run on the extracted first integrator, and the model ran at ff_hot_low alone.

@@ -47,13 +47,15 @@ says what is not covered yet. Rows are those of ``signoff/felspar_loop.toml`` un
      - MODE and CLK changed in no defined order, and the decimator marked partial sums as valid.
      - moderate
      - A speed change is made under reset; the decimator holds data_valid low for three words.
-     - ``mode_change_density`` at ss_cold (fast to slow under reset, then the slow row's window). The
-       decimator part is not built yet (``decimator`` in the open items).
+     - ``mode_change_density`` at ss_cold (fast to slow under reset, then the slow row's window), and
+       ``sinc3_bench``, whose self-checking bench resets the decimator in the middle of a word and
+       checks that data_valid stays low for three words and that the words after it are right.
    * - R6
      - OTA1 noise left out the fold sinks' flicker, and the SNDR figure was a best case.
      - moderate
      - Sinks of 470 µm² at gm/ID of 5, Cs1 of 2 pF, SNDR carried at the edge of the g1 window.
-     - Not covered yet: ``model_sndr`` needs the model (``model`` in the open items).
+     - ``model_sndr`` at every corner and mode, on the model whose OTA noise comes from .noise of the
+       extracted OTA (an estimate), and the SNDR against level and tone in the long-records document.
    * - R7
      - Switch conduction ignored body effect, so the LVT input gate read 12 to 20 kΩ at ss_cold.
      - moderate
@@ -65,7 +67,8 @@ says what is not covered yet. Rows are those of ``signoff/felspar_loop.toml`` un
      - minor
      - 5 by 5 µm units for the T network's series and shunt capacitors.
      - ``g1c`` at every corner and ``g1c_spread`` over 40 mismatch samples, both on the extracted
-       first integrator (see D5).
+       first integrator (see D5), and ``model_g1_gain``, whose model takes g1c from a clocked run of
+       the extracted first integrator at each corner and mode.
    * - C1
      - Rows written for the extracted first integrator (pm, settle, the model's fits and g1) can pass
        on the schematic, while only the 80 ns settling row would be repeated on the layout.
@@ -82,8 +85,10 @@ says what is not covered yet. Rows are those of ``signoff/felspar_loop.toml`` un
      - moderate
      - Fit the first OTA's gain against output voltage, its clipping level and the input-dependent
        sampling error, and put them in the model.
-     - The gain itself is measured: ``gain_ota`` and ``gain_ota_swing`` print the DC gain at zero
-       output and at 0.68 V differential. The model part is not built (``model_distortion``).
+     - ``gain_ota`` and ``gain_ota_swing`` print the DC gain at zero output and at 0.68 V
+       differential. The model carries the first OTA's gain against output voltage as a polynomial,
+       its clipping level and the input gate's sampled error against level, each fitted at the corner
+       and mode, so ``model_sndr`` sees the distortion they cause.
    * - D1
      - settle.sp judged x1 against its value 2 ns before p2 fell. At ss_cold in fast mode it printed
        77.3 ns, while the same step in a fourfold integrating phase reached 0.05% of its final value

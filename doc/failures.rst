@@ -190,3 +190,18 @@ These were faults of the decks, not of the circuits, and are kept because they c
 - The planted layout fault first ran 6 µm of poly on the T network's middle node, 131 fF to ground,
   which moved g1c only to 1.26e-3 to 1.35e-3, inside its window, so the clean-clone CI run failed
   its faults check. The run is now 8.6 µm wide and reaches past the array corner (207 fF).
+
+Real-number model
+-----------------
+
+Figures are from ``signoff sim`` runs of the model bench and of the long records on 2026-12-23.
+
+The fit read a common-mode transient as a loop error.
+  The clocked run of the first integrator, from which the fit takes a1, g1c, the offset and the
+  settling, held reset for 4 clocks. At ff_hot the output common mode was then still falling from
+  1.17 V to 0.99 V over the first measured clocks, and in fast mode the fit left 453 µV a clock
+  unexplained and gave g1c = 1.936e-3 against the 1.549e-3 of the g1c bench. The same fit had given
+  71.31 dB in the tone record at ss_cold, slow mode, bin 157. Reset is now held for 8 clocks as in
+  every other bench. The residual at ff_hot in fast mode fell to 199 µV and g1c to 1.714e-3, and
+  every tone record holds 72 dB. That corner and mode still leaves more than ten times the residual
+  of the others, its cause is not found, and the bench prints a fit warning there.

@@ -13,11 +13,14 @@ selects the speed. Both speeds oversample by 64 from one VDDA of 1.62 to 1.98 V 
 | fast | 1 | 5.12 MHz | 40 kHz | 80 kS/s | full |
 | slow | 0 | 1.28 MHz | 10 kHz | 20 kS/s | one quarter |
 
-This release holds the modulator as transistors, with the first integrator's two cells (felspar_ota
-and felspar_int1_sc) drawn by a gdstk script, checked in Magic and KLayout, matched by netgen and
+The modulator is held as transistors, with the first integrator's two cells (felspar_ota and
+felspar_int1_sc) drawn by a gdstk script, checked in Magic and KLayout, matched by netgen and
 simulated from their extracted netlist in every bench that holds them. The other blocks are
-simulated from schematics with junction areas and estimated wire loads. The real-number model, the
-decimator and the datasheet are not built yet and stand in `signoff/pending`.
+simulated from schematics with junction areas and estimated wire loads. A real-number
+SystemVerilog model of the loop runs in Verilator with its parameters fitted at each corner and mode
+from block runs of those netlists, and carries the SNDR rows. The sinc3 decimator (rtl/felspar_sinc3.sv)
+is checked around the model and routed through the kit's stock OpenROAD flow. Each mode has a
+datasheet: doc/datasheet_fast.rst and doc/datasheet_slow.rst.
 
 ## Block diagram
 
@@ -109,10 +112,13 @@ with tools/plot_layout.py). The GDS goes to build/layout and is never committed.
 
 | Cell | Area | Extracted wiring capacitance | Contents |
 | --- | --- | --- | --- |
-| felspar_ota | 11,538 µm² (87.6 × 131.7 µm) | 1,813 fF | common-centroid input quad with dummies in its own n-well on tail, sinks and sources interdigitated (ABBA) with dummies, substrate ring on vssa, CMFB capacitors and switches |
+| felspar_ota | 11,277 µm² (87.6 × 128.7 µm) | 1,701 fF | common-centroid input quad with dummies in its own n-well on tail, sinks and sources interdigitated (ABBA) with dummies, substrate ring on vssa, CMFB capacitors and switches; 172 transistors once extracted |
 | felspar_int1_sc | 51,056 µm² (265.6 × 192.2 µm) | 2,259 fF | Cs1 and Ci1 as 20 mirrored columns of 10 × 10 µm units in a ring of 52 dummies, the T network's 5 × 5 µm units in a row over dummies, two switch rows with their clock buses |
 
-Figures are from `signoff run signoff/felspar_int1.toml --only drc,lvs,pex` on 2026-12-23. The
+Figures are from `signoff run signoff/felspar_int1.toml --only drc,lvs,pex` on 2026-12-23. Magic
+extracts each finger as a transistor of its own, and their number sets the CPU time of every bench
+that holds the OTA, so its sinks and cascodes are drawn with few, wide fingers (see the design
+failures document). The
 middle nodes of the T network carry 9 fF to ground each, and g1c on the drawn cell is about 1.5%
 below the schematic's. Magic adds about 9.4 fF between the plates of every 10 × 10 µm unit on top of
 the kit's own edge term, so each extracted capacitor reads 4.5 to 5% high. Cs1 and Ci1 scale alike,
@@ -132,6 +138,8 @@ so b1 and a1 keep their ratio.
 | felspar_clkgen | circuits/felspar_clkgen.spice | non-overlapping and delayed phases, CK, DP, DN, buffered RST |
 | felspar_bias | circuits/felspar_bias.spice | IREF mirror with the 4:1 MODE switch, VCMO divider |
 | felspar_mod | circuits/felspar_mod.spice | the modulator |
+| felspar_mod (model) | model/felspar_mod.sv | real-number model of the loop for Verilator, with model/felspar_mod_tb.cpp as its harness, model/fit.py fitting its parameters and model/bench.py running the model and agreement benches |
+| felspar_sinc3 | rtl/felspar_sinc3.sv | sinc3 decimator by 64, 20-bit registers, on sky130_fd_sc_hd |
 
 Device sizes come from the gm/ID tables in `tables/`, which `tools/gmid.py` sweeps from the kit's
 models (`make tables`).
@@ -151,23 +159,28 @@ models (`make tables`).
 
 ## Set-up and tests
 
-The project needs ngspice, Magic, netgen, KLayout, the sky130A kit under PDK_ROOT, and the `signoff`
-command of this machine, which runs every bench at every corner, checks the drawn cells and judges
+The project needs ngspice, Magic, netgen, KLayout, Verilator, Icarus Verilog, Yosys, OpenROAD with
+OpenROAD-flow-scripts under FLOW_HOME, the sky130A kit under PDK_ROOT, and the `signoff` command of
+this machine, which runs every bench at every corner, checks the drawn cells and judges
 each figure. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every
 failure stands in `signoff/pending`.
 
 | Command | What it does |
 | --- | --- |
 | `make sim` | installs the Python packages, draws the layout and runs loop_fast at the typical corner |
-| `make test` | installs the Python packages, draws the layout, runs pytest on the ones-density measurement, prints the open items of `signoff/pending`, then runs `signoff run` on `signoff/felspar_int1.toml` and `signoff/felspar_loop.toml` whole |
+| `make test` | installs the Python packages, draws the layout, runs pytest on the ones-density, spectrum and overload-recovery measurements, prints the open items of `signoff/pending`, then runs `signoff run` on `signoff/felspar_int1.toml` and `signoff/felspar_loop.toml` whole |
+| `make sinc3`, `make flow` | the decimator's benches, and its routed flow, one run each |
+| `make records` | the model's long records and the transistor overload run, outside CI, recorded in the long-records document |
 | `make crossings` | the corner crossings, outside CI, recorded in the crossings document |
-| `make plots` | the picture of the drawn first integrator |
+| `make plots` | the picture of the drawn first integrator, and the datasheets' curves from `make records` |
 
 CI runs `.ci/run`, which installs what it uses and then runs `make test`.
 
-Two faults are planted as patches that signoff applies to a copy of the project:
+Four faults are planted as patches that signoff applies to a copy of the project:
 
 | Patch | Slip | Row that must catch it |
 | --- | --- | --- |
 | tests/faults/ota2_cmfb_reference_swapped.patch | VCMO and the nominal bias swapped on one of the second OTA's CMFB reference capacitors | startup_int2 |
 | tests/faults/tmid_routed_in_poly.patch | the T network's middle node tmid_p strapped in a wide poly run over the field, about 200 fF to ground | g1c, on the extracted first integrator |
+| tests/faults/tout_on_wrong_summing_node.patch | the T network's output switches tied to the wrong summing nodes, in the schematic and the layout alike, which turns the sign of g1 | model_g1_gain, on the model fitted from the extracted first integrator |
+| tests/faults/sinc3_integrator_short.patch | the decimator's registers one bit short, so a full-scale input wraps | sinc3_bench |
