@@ -1,0 +1,344 @@
+Felspar-Loop ADC in fast mode
+=============================
+
+Felspar-Loop is the general-purpose analog-to-digital converter of a SKY130 microcontroller. A
+second-order, single-bit, switched-capacitor delta-sigma modulator (felspar_mod) samples a
+differential input at 5.12 MHz, and a sinc3 decimator by 64 (felspar_sinc3) turns its bitstream into
+16-bit words at 80 kS/s. The signal band is 40 kHz. The loop is a cascade of two delaying integrators
+with distributed feedback and a resonator term g1 of 8.0e-4, which places the noise-transfer zeros at
+23.1 kHz, inside the band. Fast mode is selected by MODE = 1. The slow mode, at a quarter of the clock
+and bias, has a datasheet of its own.
+
+Every figure below names its source: the Verilator model fitted at the corner (model), transistors
+with the first integrator extracted from its layout and the other blocks as schematics (extracted),
+or transistors from schematics alone (schematic). Noise figures are estimates from .noise and kT/C,
+because ngspice has no periodic noise analysis and its devices are silent in a transient.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Block
+     - Direction
+     - Description
+   * - VDDA, VSSA
+     - felspar_mod
+     - supply
+     - analog supply, 1.62 to 1.98 V
+   * - INP, INN
+     - felspar_mod
+     - in
+     - differential input, each pin 0 to 1.0 V, full scale ±1.0 V differential
+   * - VREFP, VREFN, VCM
+     - felspar_mod
+     - in
+     - references of 1.0 V, 0 V and 0.5 V, each decoupled by 100 nF
+   * - IREF
+     - felspar_mod
+     - in
+     - bias current of 5 µA sunk, sourced from VDDA
+   * - CLK
+     - felspar_mod
+     - in
+     - sampling clock, 5.12 MHz; high is phase 1
+   * - MODE
+     - felspar_mod
+     - in
+     - 1 for fast mode
+   * - RST
+     - felspar_mod
+     - in
+     - integrator reset, high active
+   * - DOUT
+     - felspar_mod
+     - out
+     - bitstream, 1 for +1, valid 2 to 40 ns after CLK rises
+   * - clk
+     - felspar_sinc3
+     - in
+     - the modulator's CLK
+   * - rst_n
+     - felspar_sinc3
+     - in
+     - reset, low active, asynchronous
+   * - bit_in
+     - felspar_sinc3
+     - in
+     - DOUT, sampled on the next rising edge of clk
+   * - data_out[15:0]
+     - felspar_sinc3
+     - out
+     - output word, two's complement, full scale -32768 to +32767
+   * - data_valid
+     - felspar_sinc3
+     - out
+     - high for one clock when data_out holds a new word
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Unit
+   * - VDDA
+     - 1.62
+     - 1.8
+     - 1.98
+     - V
+   * - Temperature
+     - -40
+     - 27
+     - 85
+     - °C
+   * - CLK frequency
+     -
+     - 5.12
+     -
+     - MHz
+   * - Input source impedance, each pin
+     -
+     - 1
+     -
+     - kΩ
+   * - Input level, differential, for the SNDR figures
+     - -100
+     -
+     - 0
+     - dBFS
+
+The references are the bench's: 1.0 V, 0 V and 0.5 V behind 10 Ω with 100 nF each, and IREF of
+5 µA. The three characterisation corners are tt (1.8 V, 27 °C), ss_cold (ss, 1.62 V, -40 °C,
+resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 °C, resistors and capacitors low).
+
+Operation
+---------
+
+CLK high is phase 1, in which the comparator decides on the second integrator's output, the input
+is sampled on Cs1 and x1 is sampled on Cs2. CLK low is phase 2, in which both integrators take their
+charge and the feedback DAC applies VREFP or VREFN as DOUT says. The loop follows
+
+    x1[n+1] = x1[n] + b1 u[n] - a1 v[n] - g1c x2[n]
+
+    x2[n+1] = x2[n] + c1 x1[n] - a2 v[n]
+
+with b1 = a1 = 1/4, c1 = 1/2, a2 = 1/4 and g1c = 1.6e-3, where u is the input over the full scale
+and v = ±1 is DOUT.
+
+Reset and start. RST shorts each integrator's outputs together and ties its summing nodes to VCM.
+Hold RST and rst_n for 8 clocks after power-up. The decimator keeps data_valid low for its first three
+words after rst_n, which are partial sums, so the first valid word comes 256 clocks after rst_n is
+released.
+
+Change of speed. Assert RST and rst_n, change CLK, then MODE, and release both 8 clocks later.
+
+Output word. The decimator sums the bitstream through three integrators and three combs of 20 bits,
+so no input can wrap them, and writes the sum divided by 8 (rounded down). A full-scale input of +1
+gives 32768, which saturates at +32767, and -1 gives -32768.
+
+Electrical characteristics
+--------------------------
+
+Fast mode, over the three corners. Where a figure was measured at fewer corners, the conditions say
+so. The last column names the run; "CI" is the sign-off run of ``.ci/run`` on a clean clone of
+commit 656c46d on 2026-12-23, and "records" the long records of the long-records document.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 22 8 8 8 6 10 12
+
+   * - Parameter
+     - Conditions
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Source
+     - Run
+   * - SNDR
+     - -6 dBFS, tone at 8.05 kHz
+     - 73.04
+     - 73.56
+     - 73.56
+     - dB
+     - model
+     - CI
+   * - SNDR
+     - -6 dBFS, tones at 4.14, 12.27 and 18.20 kHz
+     - 72.78
+     -
+     - 73.93
+     - dB
+     - model
+     - records
+   * - Peak SNDR
+     - -3 dBFS, 8.05 kHz, tt
+     -
+     - 73.61
+     -
+     - dB
+     - model
+     - records
+   * - Dynamic range
+     - SNDR of 0 dB, tt
+     -
+     - 76.2
+     -
+     - dB
+     - model
+     - records
+   * - In-band quantization noise gain of g1
+     - g1 = 0 against the extracted g1
+     - 3.15
+     - 3.27
+     - 4.18
+     - dB
+     - model
+     - CI
+   * - Resonator coefficient g1c
+     - drift of x1 against a held x2
+     - 1.549e-03
+     - 1.577e-03
+     - 1.615e-03
+     -
+     - extracted
+     - CI
+   * - Ones density
+     - DC input +0.4 of full scale, 256 clocks
+     - 0.6992
+     - 0.6992
+     - 0.6992
+     -
+     - extracted
+     - CI
+   * - Supply current, VDDA
+     - tt, decimator excluded
+     -
+     - 0.7734
+     -
+     - mA
+     - extracted
+     - CI
+   * - First-integrator settling
+     - 0.05% of a 0.5 V step
+     - 41.40
+     - 46.37
+     - 69.76
+     - ns
+     - extracted
+     - CI
+   * - First OTA phase margin, integrating phase
+     -
+     - 97.77
+     - 102.8
+     -
+     - °
+     - extracted
+     - CI
+   * - First OTA phase margin, hold phase
+     -
+     - 77.33
+     - 81.36
+     -
+     - °
+     - extracted
+     - CI
+   * - First OTA DC gain
+     - zero output
+     - 63.85
+     - 64.72
+     -
+     - dB
+     - extracted
+     - CI
+   * - First OTA DC gain
+     - 0.68 V differential output
+     - 53.21
+     - 53.21
+     -
+     - dB
+     - extracted
+     - CI
+   * - First OTA input offset, 3σ
+     - 40 mismatch samples, untrimmed
+     -
+     - 3.17
+     - 3.22
+     - mV
+     - extracted
+     - CI
+   * - Comparator offset, 3σ
+     - 40 mismatch samples, tt
+     -
+     - 28.05
+     -
+     - mV
+     - schematic
+     - CI
+   * - Output common-mode error after start-up
+     - 32 clocks from a rail, first / second integrator
+     -
+     - 1.68 / 1.65
+     - 2.23 / 16.14
+     - mV
+     - extracted
+     - CI
+   * - Clock non-overlap
+     -
+     - 3.61
+     - 4.34
+     -
+     - ns
+     - schematic
+     - CI
+   * - Overload recovery
+     - 1.1 of full scale for 64 clocks, then -6 dBFS, tt
+     -
+     - 13 (model), 11 (extracted)
+     -
+     - clocks
+     - model, extracted
+     - records
+   * - First-integrator RMS output, model against transistors
+     - 160 clocks of a 0.5 sine
+     -
+     - 0.085
+     - 0.73
+     - %
+     - model, extracted
+     - CI
+   * - Decimator setup and hold slack
+     - 5.12 MHz, slow and fast cells, 5% derate
+     - 145.1, 0.1591
+     -
+     -
+     - ns
+     - routed sky130_fd_sc_hd
+     - CI
+
+The OTA and sampling noise enter the model as an estimate of 26 to 43 µV rms a clock at the first
+integrator's output and 278 to 362 µV at the second's (records). Without them the model's SNDR at
+-6 dBFS rises by 0.0 to 0.4 dB.
+
+Typical curves
+--------------
+
+.. figure:: spectrum_fast.png
+
+   Output spectrum at -6 dBFS, model at tt (made by ``tools/plot_datasheet.py`` from ``make records``).
+
+.. figure:: sndr_amplitude.png
+
+   SNDR against input level at tt, both modes, model.
+
+.. figure:: felspar_int1_layout.png
+
+   The drawn first integrator: felspar_ota (left) and felspar_int1_sc (right), made by
+   ``tools/plot_layout.py``.

@@ -1,0 +1,328 @@
+Felspar-Loop ADC in slow mode
+=============================
+
+Felspar-Loop is the general-purpose analog-to-digital converter of a SKY130 microcontroller. A
+second-order, single-bit, switched-capacitor delta-sigma modulator (felspar_mod) samples a
+differential input at 1.28 MHz, and a sinc3 decimator by 64 (felspar_sinc3) turns its bitstream into
+16-bit words at 20 kS/s. The signal band is 10 kHz. The loop is a cascade of two delaying integrators
+with distributed feedback and a resonator term g1 of 8.0e-4, which places the noise-transfer zeros at
+5.8 kHz, inside the band. Slow mode is selected by MODE = 0, which cuts the OTA bias fourfold and
+the supply current with it. The fast mode, at 5.12 MHz, has a datasheet of its own.
+
+Every figure below names its source: the Verilator model fitted at the corner (model), transistors
+with the first integrator extracted from its layout and the other blocks as schematics (extracted),
+or transistors from schematics alone (schematic). Noise figures are estimates from .noise and kT/C,
+because ngspice has no periodic noise analysis and its devices are silent in a transient.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Block
+     - Direction
+     - Description
+   * - VDDA, VSSA
+     - felspar_mod
+     - supply
+     - analog supply, 1.62 to 1.98 V
+   * - INP, INN
+     - felspar_mod
+     - in
+     - differential input, each pin 0 to 1.0 V, full scale ±1.0 V differential
+   * - VREFP, VREFN, VCM
+     - felspar_mod
+     - in
+     - references of 1.0 V, 0 V and 0.5 V, each decoupled by 100 nF
+   * - IREF
+     - felspar_mod
+     - in
+     - bias current of 5 µA sunk, sourced from VDDA
+   * - CLK
+     - felspar_mod
+     - in
+     - sampling clock, 1.28 MHz; high is phase 1
+   * - MODE
+     - felspar_mod
+     - in
+     - 0 for slow mode
+   * - RST
+     - felspar_mod
+     - in
+     - integrator reset, high active
+   * - DOUT
+     - felspar_mod
+     - out
+     - bitstream, 1 for +1, valid 2 to 40 ns after CLK rises
+   * - clk
+     - felspar_sinc3
+     - in
+     - the modulator's CLK
+   * - rst_n
+     - felspar_sinc3
+     - in
+     - reset, low active, asynchronous
+   * - bit_in
+     - felspar_sinc3
+     - in
+     - DOUT, sampled on the next rising edge of clk
+   * - data_out[15:0]
+     - felspar_sinc3
+     - out
+     - output word, two's complement, full scale -32768 to +32767
+   * - data_valid
+     - felspar_sinc3
+     - out
+     - high for one clock when data_out holds a new word
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Unit
+   * - VDDA
+     - 1.62
+     - 1.8
+     - 1.98
+     - V
+   * - Temperature
+     - -40
+     - 27
+     - 85
+     - °C
+   * - CLK frequency
+     -
+     - 1.28
+     -
+     - MHz
+   * - Input source impedance, each pin
+     -
+     - 1
+     -
+     - kΩ
+   * - Input level, differential, for the SNDR figures
+     - -100
+     -
+     - 0
+     - dBFS
+
+The references are the bench's: 1.0 V, 0 V and 0.5 V behind 10 Ω with 100 nF each, and IREF of
+5 µA. The three characterisation corners are tt (1.8 V, 27 °C), ss_cold (ss, 1.62 V, -40 °C,
+resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 °C, resistors and capacitors low).
+
+Operation
+---------
+
+CLK high is phase 1, in which the comparator decides on the second integrator's output, the input
+is sampled on Cs1 and x1 is sampled on Cs2. CLK low is phase 2, in which both integrators take their
+charge and the feedback DAC applies VREFP or VREFN as DOUT says. The loop follows
+
+    x1[n+1] = x1[n] + b1 u[n] - a1 v[n] - g1c x2[n]
+
+    x2[n+1] = x2[n] + c1 x1[n] - a2 v[n]
+
+with b1 = a1 = 1/4, c1 = 1/2, a2 = 1/4 and g1c = 1.6e-3, where u is the input over the full scale
+and v = ±1 is DOUT.
+
+Reset and start. RST shorts each integrator's outputs together and ties its summing nodes to VCM.
+Hold RST and rst_n for 8 clocks after power-up. The decimator keeps data_valid low for its first three
+words after rst_n, which are partial sums, so the first valid word comes 256 clocks after rst_n is
+released.
+
+Change of speed. Assert RST and rst_n, change CLK, then MODE, and release both 8 clocks later.
+
+Output word. The decimator sums the bitstream through three integrators and three combs of 20 bits,
+so no input can wrap them, and writes the sum divided by 8 (rounded down). A full-scale input of +1
+gives 32768, which saturates at +32767, and -1 gives -32768.
+
+Electrical characteristics
+--------------------------
+
+Slow mode, over the three corners. Where a figure was measured at fewer corners, the conditions say
+so. The last column names the run; "CI" is the sign-off run of ``.ci/run`` on a clean clone of
+commit 656c46d on 2026-12-23, and "records" the long records of the long-records document.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 22 8 8 8 6 10 12
+
+   * - Parameter
+     - Conditions
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Source
+     - Run
+   * - SNDR
+     - -6 dBFS, tone at 2.01 kHz
+     - 73.02
+     - 73.47
+     - 73.47
+     - dB
+     - model
+     - CI
+   * - SNDR
+     - -6 dBFS, tones at 1.04, 3.07 and 4.55 kHz
+     - 72.24
+     -
+     - 73.86
+     - dB
+     - model
+     - records
+   * - Peak SNDR
+     - -3 dBFS, 2.01 kHz, tt
+     -
+     - 73.61
+     -
+     - dB
+     - model
+     - records
+   * - Dynamic range
+     - SNDR of 0 dB, tt
+     -
+     - 75.5
+     -
+     - dB
+     - model
+     - records
+   * - In-band quantization noise gain of g1
+     - g1 = 0 against the extracted g1
+     - 2.55
+     - 3.12
+     - 3.25
+     - dB
+     - model
+     - CI
+   * - Ones density
+     - DC input -0.4 of full scale, 256 clocks, tt
+     -
+     - 0.3008
+     -
+     -
+     - extracted
+     - CI
+   * - Supply current, VDDA
+     - tt, decimator excluded
+     -
+     - 0.2047
+     -
+     - mA
+     - extracted
+     - CI
+   * - First-integrator settling
+     - 0.05% of a 0.5 V step
+     - 104.8
+     - 115.2
+     - 133.5
+     - ns
+     - extracted
+     - CI
+   * - First OTA phase margin, integrating phase
+     -
+     - 86.33
+     - 89.40
+     -
+     - °
+     - extracted
+     - CI
+   * - First OTA phase margin, hold phase
+     -
+     - 72.24
+     - 73.70
+     -
+     - °
+     - extracted
+     - CI
+   * - First OTA DC gain
+     - zero output
+     - 60.99
+     - 61.99
+     -
+     - dB
+     - extracted
+     - CI
+   * - First OTA DC gain
+     - 0.68 V differential output
+     - 59.18
+     - 60.56
+     -
+     - dB
+     - extracted
+     - CI
+   * - First OTA input offset, 3σ
+     - 40 mismatch samples, untrimmed
+     -
+     - 3.17
+     - 3.22
+     - mV
+     - extracted
+     - CI
+   * - Comparator offset, 3σ
+     - 40 mismatch samples, tt
+     -
+     - 28.05
+     -
+     - mV
+     - schematic
+     - CI
+   * - Output common-mode error after start-up
+     - 32 clocks from a rail, first / second integrator
+     -
+     - 2.66 / 1.48
+     - 2.87 / 5.63
+     - mV
+     - extracted
+     - CI
+   * - Clock non-overlap
+     -
+     - 3.62
+     - 4.34
+     -
+     - ns
+     - schematic
+     - CI
+   * - Ones density after a change from fast mode under reset
+     - DC input -0.4 of full scale, 256 clocks, ss_cold
+     -
+     - 0.3008
+     -
+     -
+     - extracted
+     - CI
+   * - Decimator setup and hold slack
+     - 5.12 MHz (the fast clock), slow and fast cells, 5% derate
+     - 145.1, 0.1591
+     -
+     -
+     - ns
+     - routed sky130_fd_sc_hd
+     - CI
+
+The OTA and sampling noise enter the model as an estimate of 30 to 49 µV rms a clock at the first
+integrator's output and 306 to 385 µV at the second's (records). Without them the model's SNDR at
+-6 dBFS changes by -0.2 to +0.1 dB, within the spread that the tone records show.
+
+Typical curves
+--------------
+
+.. figure:: spectrum_slow.png
+
+   Output spectrum at -6 dBFS, model at tt (made by ``tools/plot_datasheet.py`` from ``make records``).
+
+.. figure:: sndr_amplitude.png
+
+   SNDR against input level at tt, both modes, model.
+
+.. figure:: felspar_int1_layout.png
+
+   The drawn first integrator: felspar_ota (left) and felspar_int1_sc (right), made by
+   ``tools/plot_layout.py``.
