@@ -149,3 +149,16 @@ Drawing the first OTA's sinks and cascodes with fewer, wider fingers took its ex
 240 to 172 transistors, and the settle bench at ss_cold from 181 to 148 s, g1c at tt from 68 to 54 s a
 run and gain at ss_cold from 154 to 141 s (runs on a shared machine, see the design failures
 document).
+
+Whole CI run with the model and the decimator
+---------------------------------------------
+
+A whole CI run (``.ci/run`` on a clean clone of commit 656c46d with an empty HOME, 8 cores,
+2026-12-23) ended in SIGNOFF PASS for both configurations after 54 min 37 s of wall time and 268 min
+of user and system CPU time, against the aim of 30 minutes. Three long records and a model run at a
+crossing, about 25 CPU-minutes in all, shared the machine during its first 20 minutes. signoff starts
+the runs in the order of the rows, the locked rows first, so mode_change at ss_cold (the last project
+row then) started 31 minutes in and ran alone for most of its 972 s. The faults check took 456 s.
+Measured from the run folders' times under that load, loop_fast took 988 to 1,129 s a corner,
+loop_slow 1,037 s, agreement 832 s at tt and each g1c run about 79 s. The project rows of the
+longest runs now stand first in ``signoff/felspar_loop.toml``.
