@@ -43,29 +43,41 @@ datasheet: doc/datasheet_fast.rst and doc/datasheet_slow.rst.
 
 ## Results
 
-Every figure below comes from `signoff sim signoff/felspar_loop.toml BENCH --corner CORNER -j 1`,
-one bench and one corner a run, on 2026-12-23, on the sources of this release. In each bench that
-holds felspar_ota or felspar_int1_sc those cells are extracted (capacitance only) from the layout
-that `make layout` draws, and the rest is schematic, so signoff prints such rows as met on the
-schematic. "Extracted" below means the first integrator is extracted. A range gives the worst and
-best over both modes where the row is held in both.
+Every figure below comes from the CI run of 2026-12-23 (`.ci/run` on a clean clone of commit
+656c46d, which ran `signoff run` whole on both configurations and ended in SIGNOFF PASS for each).
+In each bench that holds felspar_ota or felspar_int1_sc those cells are extracted (capacitance only)
+from the layout that `make layout` draws, and the rest is schematic, so signoff prints such rows as
+met on the schematic. "Extracted" below means the first integrator is extracted, and "model" the
+real-number model with its parameters fitted at the corner and mode from block runs of those
+netlists. A range gives the worst and best over both modes where the row is held in both.
 
 | Row | Limit | tt | ss_cold | ff_hot | View |
 | --- | --- | --- | --- | --- | --- |
+| model_sndr, -6 dBFS | at least 72 dB | 73.47 to 73.56 dB | 73.04 to 73.17 dB | 73.02 to 73.26 dB | model |
+| model_sndr_stretch | at least 77 dB | as above | | | model, unmet stretch row |
+| model_g1_gain | at least 2 dB | 3.12 to 3.27 dB | 3.25 to 4.18 dB | 2.55 to 3.16 dB | model |
+| model_agreement, first-integrator RMS output, fast mode | at most 10% | 0.085% | 0.73% | 0.19% | model against extracted |
 | ones_density_fast, DC +0.4, 256 clocks | 0.685 to 0.715 | 0.6992 | 0.6992 | 0.6992 | extracted |
 | ones_density_slow, DC -0.4, 256 clocks | 0.285 to 0.315 | 0.3008 | | | extracted |
 | supply_fast | at most 1.0 mA | 0.773 mA | | | extracted |
 | supply_slow | at most 0.25 mA | 0.205 mA | | | extracted |
-| settle_fast, 0.05% of 0.5 V | at most 80 ns | 46.4 ns | 70.1 ns | 41.4 ns | extracted |
-| settle_slow | at most 320 ns | 115.2 ns | 134.5 ns | 104.7 ns | extracted |
-| pm_ota, integrating phase | at least 55° | 88.4 to 102.1° | 93.5 to 98.9° | 85.7 to 97.3° | extracted |
+| settle_fast, 0.05% of 0.5 V | at most 80 ns | 46.4 ns | 69.8 ns | 41.4 ns | extracted |
+| settle_slow | at most 320 ns | 115.2 ns | 133.5 ns | 104.8 ns | extracted |
+| pm_ota, integrating phase | at least 55° | 89.4 to 102.8° | 95.1 to 100.1° | 86.3 to 97.8° | extracted |
 | pm_int2, integrating phase | at least 55° | 84.8 to 85.6° | 85.6 to 87.4° | 84.1 to 84.4° | schematic |
-| startup_int1, 32 clocks from a rail | at most 20 mV | 1.15 to 1.21 mV | 0.57 to 1.13 mV | 0.54 to 0.78 mV | extracted |
-| startup_int2 | at most 20 mV | 1.30 to 1.92 mV | 5.73 to 10.89 mV | 1.98 to 3.77 mV | extracted |
-| offset_3sigma, 40 samples | within ±6 mV | 3.04 mV | 3.06 mV | 3.04 mV | extracted |
-| offset_3sigma_stretch | within ±3 mV | 3.04 mV | 3.06 mV | 3.04 mV | extracted, unmet stretch row |
-| model_sndr, model_g1_gain, model_agreement | 72 dB, 2 dB, 10% | | | | model not built |
-| sinc3 and flow rows | | | | | decimator not built |
+| startup_int1, 32 clocks from a rail | at most 20 mV | 1.68 to 2.66 mV | 2.23 to 2.87 mV | 0.74 to 1.18 mV | extracted |
+| startup_int2 | at most 20 mV | 1.48 to 1.65 mV | 5.63 to 16.14 mV | 2.36 to 3.78 mV | extracted |
+| offset_3sigma, 40 samples | within ±6 mV | 3.17 mV | 3.22 mV | 3.15 mV | extracted |
+| offset_3sigma_stretch | within ±3 mV | 3.17 mV | 3.22 mV | 3.15 mV | extracted, unmet stretch row |
+| sinc3_bench, sinc3_reset | no failure, no unknown | 0, 0 (471 words checked) | | | RTL, and gates for the reset test |
+| flow_setup_slack, flow_hold_slack | at least 0 | 145.07 ns, 0.159 ns | | | routed, sky130_fd_sc_hd slow and fast |
+| flow_route | no violation | 0 | | | routed, 904 cells |
+
+The stretch row of 77 dB lies above what this loop order and quantizer reach at -6 dBFS, as the
+architecture says. startup_int2 at ss_cold in fast mode reads whichever value the second
+integrator's one-clock common-mode average takes at clock 32, which swings with the loop's bit
+pattern from clock to clock. SNDR against input level and tone, and the overload recovery, are in
+the long-records document, and each mode's characteristics in its datasheet.
 
 settle_fast is also held in `signoff/felspar_int1.toml`, the configuration of the drawn first
 integrator, which adds Magic and KLayout DRC, the LVS match and the extraction. There the bias
@@ -77,16 +89,16 @@ The project's own rows hold the architecture's budgets at every corner unless no
 
 | Row | Limit | Worst figure | View |
 | --- | --- | --- | --- |
-| pm_hold, first OTA in the hold phase | at least 55° | 71.1° (ss_cold, slow) | extracted |
+| pm_hold, first OTA in the hold phase | at least 55° | 72.2° (ff_hot, slow) | extracted |
 | pm_int2_hold | at least 55° | 79.8° (ff_hot, slow) | schematic |
-| pm_cm_in, pm_cm_out, offset_cm_out (operating points of those decks) | at most 20 mV | 5.5, 2.9, 6.7 mV | extracted |
-| gain_ota, first OTA DC gain at zero output | at least 60 dB | 60.7 dB (ss_cold, slow) | extracted |
-| gain_ota_swing, at 0.68 V differential | at least 50 dB | 54.1 dB (tt, fast) | extracted |
+| pm_cm_in, pm_cm_out, offset_cm_out (operating points of those decks) | at most 20 mV | 5.5, 3.3, 7.7 mV | extracted |
+| gain_ota, first OTA DC gain at zero output | at least 60 dB | 61.0 dB (ss_cold, slow) | extracted |
+| gain_ota_swing, at 0.68 V differential | at least 50 dB | 53.2 dB (tt, fast) | extracted |
 | switch_input, input gate, 0 to 1.0 V | at most 5 kΩ | 2.98 kΩ (ss_cold) | extracted |
 | switch_ref, VREFP switch | at most 1 kΩ | 0.91 kΩ (ss_cold) | extracted |
 | g1c, resonator term of the T network | 1.2e-3 to 2.0e-3 | 1.549e-3 (ff_hot) to 1.615e-3 (ss_cold), 1.577e-3 at tt | extracted |
-| g1c_spread, 40 samples at tt | 1.2e-3 to 2.0e-3 | 1.573e-3 to 1.581e-3 | extracted |
-| int1_cm_mismatch, first integrator output common mode, 40 samples at tt | at most 20 mV | 3.75 mV | extracted |
+| g1c_spread, 40 samples at tt | 1.2e-3 to 2.0e-3 | 1.573e-3 to 1.580e-3 | extracted |
+| int1_cm_mismatch, first integrator output common mode, 40 samples at tt | at most 20 mV | 6.33 mV | extracted |
 | comp_offset, comparator, 3σ of 40 samples at tt | within ±50 mV | 28.1 mV | schematic |
 | mode_change_density, fast to slow under RST, DC -0.4 (ss_cold) | 0.285 to 0.315 | 0.3008 | extracted |
 | clk_nonoverlap | at least 2 ns | 3.61 ns (ff_hot) | schematic |
@@ -97,12 +109,13 @@ The project's own rows hold the architecture's budgets at every corner unless no
 | clock, comparator and bias currents at tt | 60/15, 20/5, 40/25 µA | 34.0/8.5, 0.65/0.16, 13.9/13.9 µA | schematic |
 
 At DC +0.4 the loop benches print the waveform peaks of x1 and x2, switching transients included:
-0.69 V and 0.44 V in fast mode at tt. The first OTA runs at twice the current of its first cut (a
+0.68 V and 0.44 V in fast mode at tt. The first OTA runs at twice the current of its first cut (a
 320 µA tail in fast mode), because slewing after the wrong-way jump at the start of each integrating
 phase set its settling time at ss_cold (see the design failures document).
 
 The corner crossings are recorded in the crossings document. At ff, 1.62 V and 85 C the first OTA's
-gain at the 0.68 V swing end falls to 32.3 dB in fast mode, which stands in the open items.
+gain at the 0.68 V swing end falls to 32.3 dB in fast mode. The model fitted there keeps 72.20 dB of
+SNDR in fast mode, but its g1 gain falls to 1.79 dB in slow mode. Both cases stand in the open items.
 
 ## Layout
 
