@@ -160,5 +160,11 @@ crossing, about 25 CPU-minutes in all, shared the machine during its first 20 mi
 the runs in the order of the rows, the locked rows first, so mode_change at ss_cold (the last project
 row then) started 31 minutes in and ran alone for most of its 972 s. The faults check took 456 s.
 Measured from the run folders' times under that load, loop_fast took 988 to 1,129 s a corner,
-loop_slow 1,037 s, agreement 832 s at tt and each g1c run about 79 s. The project rows of the
-longest runs now stand first in ``signoff/felspar_loop.toml``.
+loop_slow 1,037 s, agreement 832 s at tt and each g1c run about 79 s.
+
+The project rows of the longest runs were then moved to the front of ``signoff/felspar_loop.toml``.
+A second whole CI run on a clean clone of commit b51aa86, alone on the machine, started mode_change 12
+minutes in and ended in SIGNOFF PASS for both configurations after 32 min 12 s of wall time and 212 min
+of CPU time, with every figure equal to the first run's. Its spec check took 1,446 s and its faults
+check 392 s, the four faults one after another. The aim of 30 minutes is missed by about 2 minutes,
+and the spec check alone is bound by CPU time (about 190 CPU-minutes on 8 cores).
