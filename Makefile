@@ -9,19 +9,13 @@ LAYOUT := build/layout/felspar_ota.gds build/layout/felspar_int1_sc.gds
 sim: deps layout
 	signoff sim $(CONFIG) loop_fast --corner tt
 
-# the project's test command: unit tests, the open items, then both sign-off runs whole. The drawn
-# integrator's short run goes alongside the modulator's, whose benches keep every core busy, and its
-# report is printed once both have ended; either failing fails the target
+# the project's test command: unit tests, the open items, then both sign-off runs whole
 test: deps layout
 	$(PYTHON) -m pytest -q tests
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
-	@mkdir -p build
-	signoff run $(INT1_CONFIG) > build/felspar_int1.signoff.log 2>&1 & int1=$$!; \
-	signoff run $(CONFIG); loop=$$?; \
-	wait $$int1; drawn=$$?; \
-	cat build/felspar_int1.signoff.log; \
-	test $$loop -eq 0 && test $$drawn -eq 0
+	signoff run $(INT1_CONFIG)
+	signoff run $(CONFIG)
 
 deps:
 	$(PYTHON) -m pip install -q --disable-pip-version-check numpy pytest gdstk

@@ -181,7 +181,7 @@ failure stands in `signoff/pending`.
 | Command | What it does |
 | --- | --- |
 | `make sim` | installs the Python packages, draws the layout and runs loop_fast at the typical corner |
-| `make test` | installs the Python packages, draws the layout, runs pytest on the ones-density, spectrum and overload-recovery measurements, prints the open items of `signoff/pending`, then runs `signoff run` on `signoff/felspar_int1.toml` and `signoff/felspar_loop.toml` whole, side by side, and fails if either fails |
+| `make test` | installs the Python packages, draws the layout, runs pytest on the ones-density, spectrum and overload-recovery measurements, prints the open items of `signoff/pending`, then runs `signoff run` on `signoff/felspar_int1.toml` and `signoff/felspar_loop.toml` whole |
 | `make sinc3`, `make flow` | the decimator's benches, and its routed flow, one run each |
 | `make records` | the model's long records and the transistor overload run, outside CI, recorded in the long-records document |
 | `make crossings` | the corner crossings, outside CI, recorded in the crossings document |
