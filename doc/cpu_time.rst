@@ -168,3 +168,8 @@ minutes in and ended in SIGNOFF PASS for both configurations after 32 min 12 s o
 of CPU time, with every figure equal to the first run's. Its spec check took 1,446 s and its faults
 check 392 s, the four faults one after another. The aim of 30 minutes is missed by about 2 minutes,
 and the spec check alone is bound by CPU time (about 190 CPU-minutes on 8 cores).
+
+Running the drawn integrator's configuration alongside the modulator's, rather than before it, was
+tried in a third whole CI run (clean clone of commit 17272a0). It ended in SIGNOFF PASS for both after
+36 min 51 s and 243 CPU-minutes, since the two runs' processes then shared the cores, and the change was
+taken back.
