@@ -18,7 +18,9 @@ class RecordError(Exception):
     pass
 
 
-def read_record(path):
+def read_record(path, columns=("clk", "dout")):
+    """Time and the named columns of a wrdata record, one row a time point."""
+    width = 1 + len(columns)
     try:
         with open(path) as handle:
             lines = handle.read().splitlines()
@@ -28,8 +30,8 @@ def read_record(path):
         raise RecordError(f"{path} holds no record")
 
     header = lines[0].split()
-    if len(header) != 3:
-        raise RecordError(f"{path}: expected a header of time, clk and dout, got {lines[0]!r}")
+    if len(header) != width:
+        raise RecordError(f"{path}: expected a header of time, {', '.join(columns)}, got {lines[0]!r}")
     rows = []
     for number, line in enumerate(lines[1:], start=2):
         fields = line.split()
@@ -37,8 +39,8 @@ def read_record(path):
             values = [float(field) for field in fields]
         except ValueError:
             raise RecordError(f"{path}:{number}: not a number in {line!r}")
-        if len(values) != 3 or not all(np.isfinite(values)):
-            raise RecordError(f"{path}:{number}: expected three finite numbers, got {line!r}")
+        if len(values) != width or not all(np.isfinite(values)):
+            raise RecordError(f"{path}:{number}: expected {width} finite numbers, got {line!r}")
         rows.append(values)
     record = np.array(rows)
     if np.any(np.diff(record[:, 0]) <= 0):

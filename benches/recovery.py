@@ -8,23 +8,7 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from ones_density import RecordError, rising_edges  # noqa: E402
-
-
-def read_record(path):
-    try:
-        lines = open(path).read().splitlines()
-    except OSError as error:
-        raise RecordError(f"cannot read {path}: {error.strerror}")
-    if len(lines) < 3 or len(lines[0].split()) != 4:
-        raise RecordError(f"{path}: expected a header of time, clk, x1 and x2")
-    try:
-        record = np.array([[float(field) for field in line.split()] for line in lines[1:]])
-    except ValueError:
-        raise RecordError(f"{path}: a line is not four numbers")
-    if record.ndim != 2 or record.shape[1] != 4 or not np.all(np.isfinite(record)):
-        raise RecordError(f"{path}: a line is not four finite numbers")
-    return record
+from ones_density import RecordError, read_record, rising_edges  # noqa: E402
 
 
 def recovery_clocks(x1, x2, first, x1_limit, x2_limit):
@@ -43,11 +27,17 @@ def main(argv=None):
     parser.add_argument("--x1-limit", type=float, default=0.68)
     parser.add_argument("--x2-limit", type=float, default=0.52)
     args = parser.parse_args(argv)
-    path = args.record or os.path.join(os.environ.get("SIGNOFF_DIR", "."), "recovery.dat")
-    threshold = float(os.environ.get("SIGNOFF_VDD", "1.8")) / 2
+    path = args.record
+    if path is None:
+        if "SIGNOFF_DIR" not in os.environ:
+            parser.error("no record given and SIGNOFF_DIR is not set")
+        path = os.path.join(os.environ["SIGNOFF_DIR"], "recovery.dat")
+    if "SIGNOFF_VDD" not in os.environ:
+        parser.error("SIGNOFF_VDD is not set, so the clock threshold is unknown")
+    threshold = float(os.environ["SIGNOFF_VDD"]) / 2
 
     try:
-        record = read_record(path)
+        record = read_record(path, ("clk", "x1", "x2"))
         time, clock, x1, x2 = record.T
         edges = rising_edges(time, clock, threshold)
         if len(edges) < args.first + 32:
