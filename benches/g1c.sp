@@ -4,10 +4,13 @@ felspar_int1 resonator coefficient g1c from the drift of x1 against a held x2
 
 .param tclk = {mode > 0.5 ? 195.3125n : 781.25n}
 .param clocks = 5
+* c1 of the second array, cs2 over ci2 in equal units (6 and 8)
+.param c1 = 0.75
 .param tswap1 = {(8 + clocks - 0.25) * tclk}
 .param tswap2 = {(8 + 2 * clocks - 0.25) * tclk}
 .csparam tclkv = {tclk}
 .csparam clocksv = {clocks}
+.csparam c1v = {c1}
 
 * supplies and references
 vdda vdda 0 {vdd}
@@ -110,7 +113,8 @@ print drift_plus_mv drift_zero_mv drift_minus_mv
 
 * x2 of +0.5, 0 and -0.5 V is symmetric, so the regression slope is the outer difference
 let g1c = -(slope[0] - slope[2])/1.0
-print g1c
+let g1 = g1c*c1v
+print g1c g1
 
 * output common mode over the last clock
 let t_from = (last - 0.5)*tclkv

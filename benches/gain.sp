@@ -24,19 +24,19 @@ binn inn 0 v = 0.5 - v(vid) / 2
 bservo cmc 0 v = min(max(0.6 + 100 * ((v(outp) + v(outn)) / 2 - v(vcmo)), 0.2), 1.2)
 
 * next stage, second integrator's sampling capacitor
-cloadp outp 0 0.25p
-cloadn outn 0 0.25p
+cloadp outp 0 0.35p
+cloadn outn 0 0.35p
 
 .control
 set num_threads=1
-dc vtarget -0.72 0.72 0.01
+dc vtarget -0.6 0.6 0.01
 * slopes over 40 mV chords, because a lone sweep point near zero output can come out of the solver unsettled
 meas dc vid_mid_low find v(vid) at=-0.02
 meas dc vid_mid_high find v(vid) at=0.02
-meas dc vid_top_low find v(vid) at=0.66
-meas dc vid_top_high find v(vid) at=0.7
-meas dc vid_bottom_low find v(vid) at=-0.7
-meas dc vid_bottom_high find v(vid) at=-0.66
+meas dc vid_top_low find v(vid) at=0.46
+meas dc vid_top_high find v(vid) at=0.5
+meas dc vid_bottom_low find v(vid) at=-0.5
+meas dc vid_bottom_high find v(vid) at=-0.46
 let gain_db = db(0.04 / abs(vid_mid_high - vid_mid_low))
 let gain_swing_db = min(db(0.04 / abs(vid_top_high - vid_top_low)), db(0.04 / abs(vid_bottom_high - vid_bottom_low)))
 print gain_db gain_swing_db

@@ -1,6 +1,7 @@
 .subckt felspar_int1_sc inp inn vrefp vrefn vcm sump sumn x1p x1n x2p x2n rsi rsib p1 p1b p2 p2b p1d p1db p2d p2db dp dpb dn dnb vdda vssa
 
-* ci1, 40 units a side, top plates on the summing nodes
+* ci1, 60 units a side, top plates on the summing nodes
+* b1 = a1 = 1/6 keeps the x1 peak near 0.45 V, inside the first ota's swing at ff 85 C and 1.62 V
 xci_p1 sump x1p sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xci_p2 sump x1p sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xci_p3 sump x1p sky130_fd_pr__cap_mim_m3_1 w=10 l=10
@@ -41,6 +42,26 @@ xci_p37 sump x1p sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xci_p38 sump x1p sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xci_p39 sump x1p sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xci_p40 sump x1p sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xci_p41 sump x1p sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xci_p42 sump x1p sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xci_p43 sump x1p sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xci_p44 sump x1p sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xci_p45 sump x1p sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xci_p46 sump x1p sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xci_p47 sump x1p sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xci_p48 sump x1p sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xci_p49 sump x1p sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xci_p50 sump x1p sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xci_p51 sump x1p sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xci_p52 sump x1p sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xci_p53 sump x1p sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xci_p54 sump x1p sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xci_p55 sump x1p sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xci_p56 sump x1p sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xci_p57 sump x1p sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xci_p58 sump x1p sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xci_p59 sump x1p sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xci_p60 sump x1p sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xci_n1 sumn x1n sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xci_n2 sumn x1n sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xci_n3 sumn x1n sky130_fd_pr__cap_mim_m3_1 w=10 l=10
@@ -81,8 +102,28 @@ xci_n37 sumn x1n sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xci_n38 sumn x1n sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xci_n39 sumn x1n sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xci_n40 sumn x1n sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xci_n41 sumn x1n sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xci_n42 sumn x1n sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xci_n43 sumn x1n sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xci_n44 sumn x1n sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xci_n45 sumn x1n sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xci_n46 sumn x1n sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xci_n47 sumn x1n sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xci_n48 sumn x1n sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xci_n49 sumn x1n sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xci_n50 sumn x1n sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xci_n51 sumn x1n sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xci_n52 sumn x1n sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xci_n53 sumn x1n sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xci_n54 sumn x1n sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xci_n55 sumn x1n sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xci_n56 sumn x1n sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xci_n57 sumn x1n sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xci_n58 sumn x1n sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xci_n59 sumn x1n sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xci_n60 sumn x1n sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
-* cs1, 10 units a side, input and dac share it so that b1 = a1 = 1/4
+* cs1, 10 units a side, input and dac share it so that b1 = a1 exactly
 xcs_p1 cstop_p csbot_p sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xcs_p2 cstop_p csbot_p sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xcs_p3 cstop_p csbot_p sky130_fd_pr__cap_mim_m3_1 w=10 l=10
@@ -127,7 +168,7 @@ xrefp_n csbot_n dnb vrefp vrefp sky130_fd_pr__pfet_01v8_lvt w=15 l=0.35 ad=4.35 
 xrefn_p csbot_p dn vrefn vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * g1 t network, 5x5 um units, top plates on the middle node
-* one unit each for ca and cb and two of shunt give g1c = 1.59e-3 with 3 fF of wiring on the middle node
+* one unit each for ca and cb and two of shunt give g1c = 1.06e-3 against ci1, with 3 fF of wiring on the middle node
 * x2p feeds the network that ends on sumn, and x2n the one on sump
 xta_p tmid_p tin_p sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xtb_p tmid_p tout_p sky130_fd_pr__cap_mim_m3_1 w=5 l=5

@@ -1,7 +1,7 @@
 .subckt felspar_int2_sc x1p x1n vrefp vrefn vcm sump sumn x2p x2n rsi rsib p1 p1b p2 p2b p1d p1db p2d p2db dp dpb dn dnb vdda vssa
 
 * ci2, 8 units a side (0.42 pF), top plates on the summing nodes
-* the unit counts set c1 = 4/8 and a2 = 2/8
+* the unit counts set c1 = 6/8 and a2 = 2/8
 xci_p1 sump x2p sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xci_p2 sump x2p sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xci_p3 sump x2p sky130_fd_pr__cap_mim_m3_1 w=5 l=5
@@ -19,15 +19,19 @@ xci_n6 sumn x2n sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xci_n7 sumn x2n sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xci_n8 sumn x2n sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
-* cs2, 4 units a side
+* cs2, 6 units a side
 xcs_p1 cstop_p csbot_p sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xcs_p2 cstop_p csbot_p sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xcs_p3 cstop_p csbot_p sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xcs_p4 cstop_p csbot_p sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcs_p5 cstop_p csbot_p sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcs_p6 cstop_p csbot_p sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xcs_n1 cstop_n csbot_n sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xcs_n2 cstop_n csbot_n sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xcs_n3 cstop_n csbot_n sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xcs_n4 cstop_n csbot_n sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcs_n5 cstop_n csbot_n sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcs_n6 cstop_n csbot_n sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
 * cd2, 2 units a side
 xcd_p1 cdtop_p cdbot_p sky130_fd_pr__cap_mim_m3_1 w=5 l=5
@@ -35,8 +39,8 @@ xcd_p2 cdtop_p cdbot_p sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xcd_n1 cdtop_n cdbot_n sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xcd_n2 cdtop_n cdbot_n sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
-* x1 sampling gates, x1 spans vcmo +/- 0.34 V
-* 6.7 kOhm at worst at ss -40 C, 1.4 ns against cs2
+* x1 sampling gates, x1 spans vcmo +/- 0.23 V
+* 6.7 kOhm at worst at ss -40 C, 2.1 ns against cs2
 xin_p_n csbot_p p1d x1p vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xin_p_p csbot_p p1db x1p vdda sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xin_n_n csbot_n p1d x1n vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -76,10 +80,10 @@ xrst_out_p x2p rsib x2n vdda sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 ad=1.45 as=1
 
 * mim bottom plates over substrate, 0.04 fF/um2
 cw_x2p x2p vssa 8f
-cw_csbot_p csbot_p vssa 4f
+cw_csbot_p csbot_p vssa 6f
 cw_cdbot_p cdbot_p vssa 2f
 cw_x2n x2n vssa 8f
-cw_csbot_n csbot_n vssa 4f
+cw_csbot_n csbot_n vssa 6f
 cw_cdbot_n cdbot_n vssa 2f
 
 .ends felspar_int2_sc

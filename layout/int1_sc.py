@@ -41,12 +41,14 @@ DEVICES = {
 # n-well of each pmos
 WELL = {"xrefp_p": "vrefp", "xrefp_n": "vrefp"}
 
-# main array: 20 columns of 5 units, mirrored about the centre so every group has its centroid there.
+# main array: 28 columns of 5 units, mirrored about the centre so every group has its centroid there.
 # ci columns go in pairs to halve the sump-sumn edges, and each cs_p column stands beside a ci_p one.
 PITCH = 10 + 1.5
-COLUMNS = 20
+COLUMNS = 28
 ROWS = 5
-HALF = ["ci_p", "ci_n", "ci_n", "ci_p", "ci_p", "ci_n", "ci_n", "ci_p", "cs_p", "cs_n"]
+HALF = ["ci_p", "ci_n", "ci_n", "ci_p", "ci_p", "ci_n", "ci_n", "ci_p", "ci_p", "ci_n", "ci_n", "ci_p", "cs_p", "cs_n"]
+# the switch rows and the t network keep their places against the centre of the array
+SHIFT = (COLUMNS - 20) / 2 * PITCH
 GROUP = HALF + HALF[::-1]
 TOP = {"ci_p": "sump", "ci_n": "sumn", "cs_p": "cstop_p", "cs_n": "cstop_n"}
 BOTTOM = {"ci_p": "x1p", "ci_n": "x1n", "cs_p": "csbot_p", "cs_n": "csbot_n"}
@@ -55,7 +57,7 @@ BOTTOM = {"ci_p": "x1p", "ci_n": "x1n", "cs_p": "csbot_p", "cs_n": "csbot_n"}
 T_PITCH = 5 + 1.9
 # input plates in the middle and output plates at the ends, so that no tin wire runs beside a tout wire
 T_ROW = ["d", "tb_p", "sh_p", "sh_p", "ta_p", "d", "d", "ta_n", "sh_n", "sh_n", "tb_n", "d"]
-T_X = 160.0
+T_X = 160.0 + SHIFT
 T_Y = 92.0
 
 STUB = 1.2
@@ -307,25 +309,25 @@ def build():
 
     # north switches
     north = place_row(cell, [("xrst_sum_p", "right"), ("xtop_cm_p", "right"), ("xtop_sum_p", "right")],
-                      104.0, NORTH_ROW, False)
+                      104.0 + SHIFT, NORTH_ROW, False)
     north += place_row(cell, [("xtop_sum_n", "left"), ("xtop_cm_n", "left"), ("xrst_sum_n", "left")],
-                       121.0, NORTH_ROW, False)
-    north += place_row(cell, [("xtout_sum_p", "right"), ("xtout_cm_p", "left")], 150.0, NORTH_ROW, False)
+                       121.0 + SHIFT, NORTH_ROW, False)
+    north += place_row(cell, [("xtout_sum_p", "right"), ("xtout_cm_p", "left")], 150.0 + SHIFT, NORTH_ROW, False)
     north += place_row(cell, [("xtmid_p", "left")], exits["tmid_p"][0] - PAD, NORTH_ROW, False)
     north += place_row(cell, [("xtin_p_n", "left"), ("xtin_p_p", "left"), ("xtin_sh_n", "left"),
                               ("xtin_sh_p", "left"), ("xtin_n_n", "left"), ("xtin_n_p", "left")],
-                       178.5, NORTH_ROW, False)
+                       178.5 + SHIFT, NORTH_ROW, False)
     north += place_row(cell, [("xtmid_n", "left")], exits["tmid_n"][0] - PAD, NORTH_ROW, False)
     north += place_row(cell, [("xtout_cm_n", "left")], exits["tmid_n"][0] + 5.2, NORTH_ROW, False)
     # the sump riser passes east of the t network
     north += place_row(cell, [("xtout_sum_n", "left")], T_X + 11 * T_PITCH + 0.6, NORTH_ROW, False)
 
     # south switches
-    south = place_row(cell, [("xrst_out_p", "right"), ("xrst_out_n", "right")], 70.0, SOUTH_ROW, True)
+    south = place_row(cell, [("xrst_out_p", "right"), ("xrst_out_n", "right")], 70.0 + SHIFT, SOUTH_ROW, True)
     south += place_row(cell, [("xrefp_p", "right"), ("xin_p_p", "right"), ("xin_p_n", "right"),
-                              ("xrefn_p", "right")], 97.0, SOUTH_ROW, True)
+                              ("xrefn_p", "right")], 97.0 + SHIFT, SOUTH_ROW, True)
     south += place_row(cell, [("xrefn_n", "left"), ("xin_n_n", "left"), ("xin_n_p", "left"),
-                              ("xrefp_n", "left")], 131.0, SOUTH_ROW, True)
+                              ("xrefp_n", "left")], 131.0 + SHIFT, SOUTH_ROW, True)
 
     north_links = route_north(cell, north, exits)
     route_south(cell, south, north_links)

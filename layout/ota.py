@@ -12,16 +12,16 @@ import mos
 SIZES = {
     "tail": ("pfet_01v8", 320, 2, 32),                  # xtail
     "pair": ("pfet_01v8_lvt", 200, 1, 10),              # xinp, xinn
-    "sink": ("nfet_01v8", 134.4, 7, 8),                 # xsinkp, xsinkn
+    "sink": ("nfet_01v8", 134.4, 3, 8),                 # xsinkp, xsinkn
     "cascode_n": ("nfet_01v8", 51.2, 0.5, 4),           # xcasnp, xcasnn
     "cascode_p": ("pfet_01v8_lvt", 192, 0.5, 4),        # xcaspp, xcaspn
     "source": ("pfet_01v8", 160, 2, 16),                # xsrcp, xsrcn
     "mirror": ("pfet_01v8", 10, 2, 1),                  # xmb, xmbn, xmrt, xmrs
     "bias_cascode": ("nfet_01v8", 3.2, 0.5, 1),         # xmbnd, xmbpc, xmrcn
-    "bias_sink": ("nfet_01v8", 1.55, 7, 1),             # xmbnb, xmbpb
+    "bias_sink": ("nfet_01v8", 1.55, 5.4, 1),            # xmbnb, xmbpb
     "bias_diode": ("pfet_01v8_lvt", 3, 2, 1),           # xmbpd
     "replica_cascode": ("pfet_01v8_lvt", 12, 0.5, 1),   # xmrcp
-    "replica_sink": ("nfet_01v8", 8.4, 7, 1),           # xmrn
+    "replica_sink": ("nfet_01v8", 8.4, 3, 1),           # xmrn
     "switch_n": ("nfet_01v8_lvt", 0.84, 0.15, 1),       # xsa*, xsb* on p1, p2
     "switch_p": ("pfet_01v8_lvt", 0.84, 0.35, 1),       # xsa*, xsb* on p1b, p2b
 }
@@ -30,7 +30,7 @@ SIZES = {
 SENSE_UNITS = 2
 
 # rows that the sink fingers, and the source and tail fingers, are spread over
-SINK_ROWS = 2
+SINK_ROWS = 1
 SOURCE_ROWS = 2
 
 CMFB_CAP = 10.0

@@ -1,14 +1,14 @@
 // real-number model of the felspar-loop modulator, one update a clock
 module felspar_mod #(
   // loop coefficients
-  parameter real b1 = 0.25,
-  parameter real a1 = 0.25,
-  parameter real c1 = 0.5,
+  parameter real b1 = 1.0 / 6.0,
+  parameter real a1 = 1.0 / 6.0,
+  parameter real c1 = 0.75,
   parameter real a2 = 0.25,
-  parameter real g1c = 1.6e-3,
+  parameter real g1c = 8.0e-4 / 0.75,
 
   // first integrator: capacitors, OTA gain against output, clipping, offset
-  parameter real ci1 = 8.0e-12,
+  parameter real ci1 = 12.0e-12,
   parameter real cs1 = 2.0e-12,
   parameter real cp1 = 0.0,
   parameter real inv_gain1_0 = 0.0,
