@@ -33,10 +33,10 @@ dc vtarget -0.6 0.6 0.01
 * slopes over 40 mV chords, because a lone sweep point near zero output can come out of the solver unsettled
 meas dc vid_mid_low find v(vid) at=-0.02
 meas dc vid_mid_high find v(vid) at=0.02
-meas dc vid_top_low find v(vid) at=0.46
-meas dc vid_top_high find v(vid) at=0.5
-meas dc vid_bottom_low find v(vid) at=-0.5
-meas dc vid_bottom_high find v(vid) at=-0.46
+meas dc vid_top_low find v(vid) at=0.48
+meas dc vid_top_high find v(vid) at=0.52
+meas dc vid_bottom_low find v(vid) at=-0.52
+meas dc vid_bottom_high find v(vid) at=-0.48
 let gain_db = db(0.04 / abs(vid_mid_high - vid_mid_low))
 let gain_swing_db = min(db(0.04 / abs(vid_top_high - vid_top_low)), db(0.04 / abs(vid_bottom_high - vid_bottom_low)))
 print gain_db gain_swing_db

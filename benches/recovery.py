@@ -24,7 +24,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("record", nargs="?")
     parser.add_argument("--first", type=int, required=True, help="index of the first clock after the overload")
-    parser.add_argument("--x1-limit", type=float, default=0.68)
+    parser.add_argument("--x1-limit", type=float, default=0.46)
     parser.add_argument("--x2-limit", type=float, default=0.52)
     args = parser.parse_args(argv)
     path = args.record

@@ -7,10 +7,10 @@ xmb ib ib vdda vdda sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=2
 * sets the fold nodes about 0.15 V over the sink vdsat in fast mode and 0.05 V in slow mode
 xmbn vcn ib vdda vdda sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xmbnd vcn vcn nbias vssa sky130_fd_pr__nfet_01v8 w=3.2 l=0.5 ad=0.928 as=0.928 pd=6.98 ps=6.98
-xmbnb nbias vcn vssa vssa sky130_fd_pr__nfet_01v8 w=1.55 l=5.4 ad=0.4495 as=0.4495 pd=3.68 ps=3.68
+xmbnb nbias vcn vssa vssa sky130_fd_pr__nfet_01v8 w=1.55 l=5 ad=0.4495 as=0.4495 pd=3.68 ps=3.68
 * 10 uA from a long lvt diode, leaves the pmos sources about 0.3 V
 xmbpc vcp vcn pbias vssa sky130_fd_pr__nfet_01v8 w=3.2 l=0.5 ad=0.928 as=0.928 pd=6.98 ps=6.98
-xmbpb pbias vcn vssa vssa sky130_fd_pr__nfet_01v8 w=1.55 l=5.4 ad=0.4495 as=0.4495 pd=3.68 ps=3.68
+xmbpb pbias vcn vssa vssa sky130_fd_pr__nfet_01v8 w=1.55 l=5 ad=0.4495 as=0.4495 pd=3.68 ps=3.68
 xmbpd vcp vcp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * replica of one folded branch at 1/16 of its width and current
@@ -19,7 +19,7 @@ xmrt frep ib vdda vdda sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 p
 xmrs prep ib vdda vdda sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xmrcp cmref vcp prep vdda sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xmrcn cmref vcn frep vssa sky130_fd_pr__nfet_01v8 w=3.2 l=0.5 ad=0.928 as=0.928 pd=6.98 ps=6.98
-xmrn frep cmref vssa vssa sky130_fd_pr__nfet_01v8 w=8.4 l=3 ad=2.436 as=2.436 pd=17.38 ps=17.38
+xmrn frep cmref vssa vssa sky130_fd_pr__nfet_01v8 w=8.4 l=2.5 ad=2.436 as=2.436 pd=17.38 ps=17.38
 
 * tail, 320 uA fast
 * twice the first cut's current, because slewing after the wrong-way jump set the settling time
@@ -32,10 +32,10 @@ xinp foldn inp tail tail sky130_fd_pr__pfet_01v8_lvt w=200 l=1 nf=10 ad=29 as=34
 xinn foldp inn tail tail sky130_fd_pr__pfet_01v8_lvt w=200 l=1 nf=10 ad=29 as=34.8 pd=202.9 ps=243.5
 
 * fold sinks, 320 uA a side
-* gm/id about 6.5, 40 uA a finger, 403 um2 a device for offset and flicker
-* l of 3 rather than 7 keeps vdsat near 0.25 V at ff 85 C, for the swing at 1.62 V
-xsinkp foldp cmc vssa vssa sky130_fd_pr__nfet_01v8 w=134.4 l=3 nf=8 ad=19.49 as=24.36 pd=136.72 ps=170.9
-xsinkn foldn cmc vssa vssa sky130_fd_pr__nfet_01v8 w=134.4 l=3 nf=8 ad=19.49 as=24.36 pd=136.72 ps=170.9
+* gm/id about 7, 40 uA a finger, 336 um2 a device for offset and flicker
+* l of 2.5 rather than 7 keeps vdsat near 0.23 V at ff 85 C, for the swing at 1.62 V
+xsinkp foldp cmc vssa vssa sky130_fd_pr__nfet_01v8 w=134.4 l=2.5 nf=8 ad=19.49 as=24.36 pd=136.72 ps=170.9
+xsinkn foldn cmc vssa vssa sky130_fd_pr__nfet_01v8 w=134.4 l=2.5 nf=8 ad=19.49 as=24.36 pd=136.72 ps=170.9
 
 * nmos cascodes, 160 uA a side
 * gm/ID about 15, short for a high fold-node pole

@@ -12,16 +12,16 @@ import mos
 SIZES = {
     "tail": ("pfet_01v8", 320, 2, 32),                  # xtail
     "pair": ("pfet_01v8_lvt", 200, 1, 10),              # xinp, xinn
-    "sink": ("nfet_01v8", 134.4, 3, 8),                 # xsinkp, xsinkn
+    "sink": ("nfet_01v8", 134.4, 2.5, 8),               # xsinkp, xsinkn
     "cascode_n": ("nfet_01v8", 51.2, 0.5, 4),           # xcasnp, xcasnn
     "cascode_p": ("pfet_01v8_lvt", 192, 0.5, 4),        # xcaspp, xcaspn
     "source": ("pfet_01v8", 160, 2, 16),                # xsrcp, xsrcn
     "mirror": ("pfet_01v8", 10, 2, 1),                  # xmb, xmbn, xmrt, xmrs
     "bias_cascode": ("nfet_01v8", 3.2, 0.5, 1),         # xmbnd, xmbpc, xmrcn
-    "bias_sink": ("nfet_01v8", 1.55, 5.4, 1),            # xmbnb, xmbpb
+    "bias_sink": ("nfet_01v8", 1.55, 5, 1),              # xmbnb, xmbpb
     "bias_diode": ("pfet_01v8_lvt", 3, 2, 1),           # xmbpd
     "replica_cascode": ("pfet_01v8_lvt", 12, 0.5, 1),   # xmrcp
-    "replica_sink": ("nfet_01v8", 8.4, 3, 1),           # xmrn
+    "replica_sink": ("nfet_01v8", 8.4, 2.5, 1),         # xmrn
     "switch_n": ("nfet_01v8_lvt", 0.84, 0.15, 1),       # xsa*, xsb* on p1, p2
     "switch_p": ("pfet_01v8_lvt", 0.84, 0.35, 1),       # xsa*, xsb* on p1b, p2b
 }
@@ -307,6 +307,8 @@ def build():
     # switch rows flush with the sink block, the bias diode and replica cascode just inside their well taps
     gap = 1.6
     x_edge = sinks[0].diff[2] - tops[1][0].width - gap - bottoms[1][0].width
+    # short sinks leave the rows narrower than the long bias sink beside the cascodes
+    x_edge = max(x_edge, -bs.bbox[0] + 4.1)
     bd = place(cell, diode, -x_edge + 0.8 + mos.TAP_WIDTH - diode.bbox[0], p_bottom)
     rc = place(cell, replica_cascode, x_edge - 0.8 - mos.TAP_WIDTH - replica_cascode.bbox[2], p_bottom)
     switches = {}
