@@ -69,17 +69,18 @@ def print_parameters(parameters, report):
     for name, value in {**parameters, **report}.items():
         print(f"fit {name}: {value:.6g}")
 
-    # elsewhere the clocked run leaves about 10 uV a clock unexplained; far more than that means
-    # the first integrator does something the regression does not hold, and g1c and offset1 are loose
-    if report["clocked_residual_v"] > 50e-6:
-        print(f"fit warning: the clocked run leaves {report['clocked_residual_v'] * 1e6:.0f} uV a clock "
-              "unexplained, so g1c and offset1 are uncertain")
-
 
 def model_bench(work):
     mode = spice.mode_from_environment()
     parameters, report = fit.fit(mode, work / "fit")
     print_parameters(parameters, report)
+
+    # clocked g1c against the drift of x1 under a held x2
+    g1c_bench = fit.g1c_drift(mode, work / "fit")
+    if not g1c_bench > 0:
+        raise BenchError(f"the drift run gives g1c of {g1c_bench:.4g}, not positive")
+    print(f"g1c_bench = {g1c_bench:.6g}")
+    print(f"g1c_ratio = {report['g1c_clocked'] / g1c_bench:.5f}")
 
     # the loop as fitted, then without noise at the fitted g1c and at g1c = 0
     quiet = {**parameters, "noise1": 0.0, "noise2": 0.0}

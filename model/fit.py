@@ -152,13 +152,45 @@ def fit_comparator(folder, mode):
 
 
 # first integrator, clocked: input levels, held x2 and a first-order loop on x1. Reset is held for
-# 8 clocks as in the benches, since after 4 the output common mode at ff_hot still fell 30 mV over
-# the first measured clocks, and the clocks right after release carry a common-mode transient in
+# 16 clocks. After 8 the output common mode at ff_hot still falls 12 mV, Ci1 carries most of that
+# onto the summing nodes, and Cs1 restores them over some 20 clocks, which leaves an error in x1
+# that the regression cannot hold. The clocks right after release carry a common-mode transient in
 # slow mode, so the fit starts SETTLING clocks later
-RESETS = 8
+RESETS = 16
 SETTLING = 3
 INPUT_LEVELS = [0.0] * SETTLING + [0.8] * 4 + [-0.8] * 4 + [0.0] * 4 + [0.4] * 4 + [-0.4] * 4 + [0.0]
 X2_LEVELS = [0.0] * SETTLING + [0.5, -0.5, -0.5, 0.5] * 5 + [0.0]
+
+# output and summing-node common modes, held each clock from the clock before the first fitted
+# one, must stay this close to their last value
+COMMON_MODE_DRIFT = 1e-3
+
+# healthy corners leave 8 to 14 uV a clock unexplained; 30 uV leaves room for that spread, while
+# the 8 mV summing-node transient at ff_hot gave 199 uV and a g1c 10% high
+RESIDUAL_LIMIT = 30e-6
+
+# g1c from the drift of x1 against a held x2 of +0.5, 0 and -0.5 V, clocks a level
+DRIFT_CLOCKS = 5
+def held_values(time, signal, clocks, period):
+    """A signal late in the hold phase of each clock."""
+    times = (np.asarray(clocks, dtype=float) + 0.45) * period
+    if times.size == 0 or times[-1] > time[-1]:
+        raise FitError("the run ends before its last held clock")
+    return np.interp(times, time, signal)
+
+
+def check_common_modes(record, period, first, last):
+    """Largest departure of each common mode from its value at clock last, from clock first - 1 on."""
+    drifts = {}
+    for label, positive, negative in (("output", "x1p", "x1n"), ("summing-node", "sump", "sumn")):
+        common = held_values(record["time"], (record[positive] + record[negative]) / 2,
+                             np.arange(first - 1, last + 1), period)
+        drifts[label] = float(np.max(np.abs(common - common[-1])))
+        if drifts[label] > COMMON_MODE_DRIFT:
+            raise FitError(f"the first integrator's {label} common mode moves {drifts[label] * 1e3:.2f} mV "
+                           f"over the fitted clocks, more than {COMMON_MODE_DRIFT * 1e3:.1f} mV: "
+                           "it has not settled after reset")
+    return drifts
 
 
 def run_clocked(folder, mode, vdd):
@@ -173,7 +205,7 @@ def run_clocked(folder, mode, vdd):
     spice.run_deck("int1_clocked.sp", folder, {"mode": mode, "tclk": period, "resets": RESETS, "clocks": clocks},
                    sources)
     return spice.read_wrdata(folder / "int1_clocked.dat",
-                             ["x1p", "x1n", "x2p", "x2n", "inp", "inn", "d", "p1", "p2", "csbot_p", "csbot_n"])
+                             ["x1p", "x1n", "x2p", "x2n", "inp", "inn", "d", "p1", "p2", "csbot_p", "csbot_n", "sump", "sumn", "vcmo"])
 
 
 def fit_clocked(record, period, vdd):
@@ -185,6 +217,7 @@ def fit_clocked(record, period, vdd):
 
     first = RESETS + SETTLING
     last = RESETS + len(INPUT_LEVELS) - 1
+    drifts = check_common_modes(record, period, first, last)
     clocks = np.arange(first, last)
     x1_held = np.array([held(k, x1) for k in range(first, last + 1)])
     step = np.diff(x1_held)
@@ -203,6 +236,9 @@ def fit_clocked(record, period, vdd):
     residual = float(np.sqrt(np.mean((design @ solution - step) ** 2)))
     sampled = dict(zip(levels, solution[:len(levels)]))
     a1, g1c, leak = solution[len(levels):]
+    if not residual <= RESIDUAL_LIMIT:
+        raise FitError(f"clocked run: {residual * 1e6:.0f} uV a clock unexplained, above "
+                       f"{RESIDUAL_LIMIT * 1e6:.0f} uV, so its g1c of {g1c:.4g} and the offset are not trusted")
 
     # sampled input against level: cs1's bottom plates as the top plates open at the end of phase 1.
     # The loop's steps would give it too, but the bench reference's droop (2 pC a clock into 10 Ohm
@@ -260,7 +296,42 @@ def fit_clocked(record, period, vdd):
         "sample_gain": float(sample_gain), "sample_k2": float(sample_k2), "sample_k3": float(sample_k3),
         "residual": residual, "step": float(delta), "jump": jump, "slew": slew, "tau": tau,
         "t_integrate": float(fall - rise),
+        "output_cm_drift": drifts["output"], "summing_cm_drift": drifts["summing-node"],
     }
+
+
+# first integrator, g1c alone: u = -1 with d held at 0, so Cs1 moves no charge, and x1 drifts
+# under the t network against a held x2
+
+def run_drift(folder, mode):
+    period = clock_period(mode)
+    spice.run_deck("g1c_drift.sp", folder, {"mode": mode, "tclk": period, "resets": RESETS,
+                                            "clocks": DRIFT_CLOCKS})
+    return spice.read_wrdata(folder / "g1c_drift.dat", ["x1p", "x1n", "x2p", "x2n", "sump", "sumn"])
+
+
+def drift_g1c(record, period, resets, clocks):
+    """g1c from least-squares slopes of held x1 in the +0.5, 0 and -0.5 V segments of x2; the first
+    segment starts at the first clock after reset, and each later one at the last of the one before."""
+    check_common_modes(record, period, resets + 2, resets + 3 * clocks)
+    time = record["time"]
+    x1 = held_values(time, record["x1p"] - record["x1n"], resets + 1 + np.arange(3 * clocks), period)
+    x2 = record["x2p"] - record["x2n"]
+    slopes, levels = [], []
+    for segment in range(3):
+        start = segment * clocks - (segment > 0)
+        points = clocks + (segment > 0)
+        slopes.append(float(np.polyfit(np.arange(points), x1[start:start + points], 1)[0]))
+        middle = resets + 1 + segment * clocks + clocks // 2
+        levels.append(float(held_values(time, x2, [middle], period)[0]))
+    if abs(levels[1]) > 0.05 or not 0.9 < levels[0] - levels[2] < 1.1:
+        raise FitError(f"drift run: x2 segments at {', '.join(f'{v:.3f}' for v in levels)} V, "
+                       "not +0.5, 0 and -0.5")
+    return {"g1c": -(slopes[0] - slopes[2]) / (levels[0] - levels[2]), "slopes": slopes}
+
+
+def g1c_drift(mode, folder):
+    return drift_g1c(run_drift(Path(folder), mode), clock_period(mode), RESETS, DRIFT_CLOCKS)["g1c"]
 
 
 # noise
@@ -356,6 +427,7 @@ def fit(mode, folder):
     report = {
         "cs1_over_ci1": cs1 / ci1, "g1c_clocked": g1c_measured, "a1_clocked": clocked["a1"],
         "leak_clocked": clocked["leak"], "clocked_residual_v": clocked["residual"],
+        "output_cm_drift_v": clocked["output_cm_drift"], "summing_cm_drift_v": clocked["summing_cm_drift"],
         "settling_step_v": clocked["step"],
         "ota1_gain_rest_db": 20 * math.log10(ota1["gain_rest"]), "ota1_gain_swing_db": 20 * math.log10(ota1["gain_swing"]),
         "ota1_systematic_offset_v": ota1["offset"],

@@ -3,11 +3,13 @@ model fit: both OTAs against differential output, outputs forced and the input s
 @CELLS@
 
 @PARAMS@
-.param ibias1 = {mode > 0.5 ? 10u : 2.5u}
-.param ibias2 = {mode > 0.5 ? 5u : 1.25u}
 
 vdda_src vdda 0 {vdd}
-vcmo vcmo 0 {vdd / 2}
+
+* ib1, ib2 and vcmo from the bias block, as in the modulator
+iref vdda iref 5u
+vmode mode 0 {mode*vdd}
+xbias iref mode ib1 ib2 vcmo vdda 0 felspar_bias
 
 * hold phase, switches static
 vp1 p1 0 {vdd}
@@ -21,7 +23,6 @@ vp2b p2b 0 {vdd}
 vtarget target 0 0
 vdiff diff 0 dc 0 ac 1
 
-iib1 ib1 0 {ibias1}
 xota1 inp1 inn1 outp1 outn1 cmc1 vcmo ib1 p1 p1b p2 p2b vdda 0 felspar_ota
 binp1 inp1x 0 v = 0.5 + v(diff) / 2
 vsense1 inp1x inp1 0
@@ -32,7 +33,6 @@ bon1 on1 0 v = v(vcmo) - v(target) / 2
 vop1 op1 outp1 0
 von1 on1 outn1 0
 
-iib2 ib2 0 {ibias2}
 xota2 inp2 inn2 outp2 outn2 cmc2 vcmo ib2 p1 p1b p2 p2b vdda 0 felspar_ota2
 binp2 inp2x 0 v = 0.5 + v(diff) / 2
 vsense2 inp2x inp2 0

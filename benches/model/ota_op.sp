@@ -3,12 +3,14 @@ model fit: both OTAs at rest in a bench loop, their sink gate voltage, input-ref
 @CELLS@
 
 @PARAMS@
-.param ibias1 = {mode > 0.5 ? 10u : 2.5u}
-.param ibias2 = {mode > 0.5 ? 5u : 1.25u}
 .csparam fstartv = {fstart}
 
 vdda_src vdda 0 {vdd}
-vcmo vcmo 0 {vdd / 2}
+
+* ib1, ib2 and vcmo from the bias block, as in the modulator
+iref vdda iref 5u
+vmode mode 0 {mode*vdd}
+xbias iref mode ib1 ib2 vcmo vdda 0 felspar_bias
 
 * hold phase, switches static
 vp1 p1 0 {vdd}
@@ -21,7 +23,6 @@ vp2b p2b 0 {vdd}
 vin1 in1 0 dc 0 ac 1
 vin2 in2 0 dc 0 ac 1
 
-iib1 ib1 0 {ibias1}
 xota1 inp1 inn1 outp1 outn1 cmc1 vcmo ib1 p1 p1b p2 p2b vdda 0 felspar_ota
 bvid1 vid1 0 v = min(max(-50 * (v(outp1) - v(outn1)), -0.1), 0.1)
 binp1 inp1 0 v = 0.5 + (v(vid1) + v(in1)) / 2
@@ -30,7 +31,6 @@ bservo1 cmc1 0 v = min(max(0.6 + 100 * ((v(outp1) + v(outn1)) / 2 - v(vcmo)), 0.
 cloadp1 outp1 0 0.25p
 cloadn1 outn1 0 0.25p
 
-iib2 ib2 0 {ibias2}
 xota2 inp2 inn2 outp2 outn2 cmc2 vcmo ib2 p1 p1b p2 p2b vdda 0 felspar_ota2
 bvid2 vid2 0 v = min(max(-50 * (v(outp2) - v(outn2)), -0.1), 0.1)
 binp2 inp2 0 v = 0.5 + (v(vid2) + v(in2)) / 2
