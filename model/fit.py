@@ -171,6 +171,8 @@ RESIDUAL_LIMIT = 30e-6
 
 # g1c from the drift of x1 against a held x2 of +0.5, 0 and -0.5 V, clocks a level
 DRIFT_CLOCKS = 5
+
+
 def held_values(time, signal, clocks, period):
     """A signal late in the hold phase of each clock."""
     times = (np.asarray(clocks, dtype=float) + 0.45) * period
@@ -205,7 +207,8 @@ def run_clocked(folder, mode, vdd):
     spice.run_deck("int1_clocked.sp", folder, {"mode": mode, "tclk": period, "resets": RESETS, "clocks": clocks},
                    sources)
     return spice.read_wrdata(folder / "int1_clocked.dat",
-                             ["x1p", "x1n", "x2p", "x2n", "inp", "inn", "d", "p1", "p2", "csbot_p", "csbot_n", "sump", "sumn", "vcmo"])
+                             ["x1p", "x1n", "x2p", "x2n", "inp", "inn", "d", "p1", "p2", "csbot_p", "csbot_n",
+                              "sump", "sumn"])
 
 
 def fit_clocked(record, period, vdd):
