@@ -24,7 +24,9 @@ felspar_int1 settling of 0.5 V steps of x1, judged against stretched integrating
 * supplies and references
 vdda vdda 0 {vdd}
 vssa vssa 0 0
-vvrefp vrefpsrc 0 1.0
+* a 0.5 V step of x1 takes a 3 V change on cs1's bottom plates with b1 = a1 = 1/6, so the references and the input span
+* 1.5 V here; the loop's own largest step is 0.33 V, so this step slews half as long again
+vvrefp vrefpsrc 0 1.5
 rvrefp vrefpsrc vrefp 10
 cvrefp vrefp 0 100n
 vvrefn vrefn 0 0
@@ -52,11 +54,11 @@ rclk clksrc clk 100
 vrst rstsrc 0 pwl(0 {vdd} {8.25*tclk} {vdd} {8.25*tclk + 1n} 0)
 rrst rstsrc rst 100
 
-* steps 0 to +0.5, +0.5 to 0, 0 to -0.5 and -0.5 to 0 V: full-scale input against the opposite
-* dac level, each changed early in the sampling phase of its step
-vinp inpsrc 0 pwl(0 1.0 {t9 + 2n} 1.0 {t9 + 22n} 0 {t11 + 2n} 0 {t11 + 22n} 1.0)
+* steps 0 to +0.5, +0.5 to 0, 0 to -0.5 and -0.5 to 0 V: input against the opposite dac level,
+* each changed early in the sampling phase of its step
+vinp inpsrc 0 pwl(0 1.5 {t9 + 2n} 1.5 {t9 + 22n} 0 {t11 + 2n} 0 {t11 + 22n} 1.5)
 rinp inpsrc inp 1k
-vinn innsrc 0 pwl(0 0 {t9 + 2n} 0 {t9 + 22n} 1.0 {t11 + 2n} 1.0 {t11 + 22n} 0)
+vinn innsrc 0 pwl(0 0 {t9 + 2n} 0 {t9 + 22n} 1.5 {t11 + 2n} 1.5 {t11 + 22n} 0)
 rinn innsrc inn 1k
 vd dsrc 0 pwl(0 0 {t9 + 5n} 0 {t9 + 6n} {vdd} {t11 + 5n} {vdd} {t11 + 6n} 0)
 rd dsrc d 100

@@ -134,8 +134,8 @@ def gain_curve(targets, error, name):
     coefficients, *_ = np.linalg.lstsq(powers / secant[:, None], np.ones_like(x), rcond=None)
     if coefficients[0] <= 0:
         raise FitError(f"{name}: no positive inverse gain at rest")
-    # incremental gain over 0.64 to 0.72 V at either end, as the gain bench takes it
-    gain_swing = min(0.08 / abs(np.interp(sign * 0.72, targets, error) - np.interp(sign * 0.64, targets, error))
+    # incremental gain over the grid points 0.48 and 0.56 V at either end, around the x1 peak
+    gain_swing = min(0.08 / abs(np.interp(sign * 0.56, targets, error) - np.interp(sign * 0.48, targets, error))
                      for sign in (-1, 1))
     half = np.array([-0.5, 0.5])
     inverse_gain_half = float(np.mean((np.interp(half, targets, error) - offset) / half))
