@@ -231,14 +231,18 @@ def fit_clocked(record, period, vdd):
     if 0.0 not in levels or len(set(v[u == 0.0])) < 2:
         raise FitError("clocked run: the loop on x1 did not toggle at zero input")
 
-    # step = s(u) - a1 v - g1c x2 - leak x1, with s(u) free at each level
-    design = np.column_stack([(u == level).astype(float) for level in levels] + [-v, -x2, -x1_held[:-1]])
+    # step = s(u) - a1 v - g1c x2 - leak x1, with s(u) free at each level. A slewed step falls short by
+    # more than its share of a linear settling error, about 90 uV on the 0.3 V steps at ff_hot in fast
+    # mode; the model carries that through its own slew rate and time constant, so a step |step| term
+    # takes it out of a1 and g1c here
+    design = np.column_stack([(u == level).astype(float) for level in levels]
+                             + [-v, -x2, -x1_held[:-1], step * np.abs(step)])
     solution, _, rank, _ = np.linalg.lstsq(design, step, rcond=None)
     if rank < design.shape[1]:
         raise FitError("clocked run: the regression is singular")
     residual = float(np.sqrt(np.mean((design @ solution - step) ** 2)))
     sampled = dict(zip(levels, solution[:len(levels)]))
-    a1, g1c, leak = solution[len(levels):]
+    a1, g1c, leak, _ = solution[len(levels):]
     if not residual <= RESIDUAL_LIMIT:
         raise FitError(f"clocked run: {residual * 1e6:.0f} uV a clock unexplained, above "
                        f"{RESIDUAL_LIMIT * 1e6:.0f} uV, so its g1c of {g1c:.4g} and the offset are not trusted")
