@@ -4,7 +4,9 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it, working from the
 requirements and the plan alone. Eight faults were shown (R1 to R8) and the plan was fixed as each
 row says. A second reading of the plan added two cases (C1 and C2), and a review of the first
-transistor cut found five more (D1 to D5). Each row names the bench, row or run that covers it, and
+transistor cut found five more (D1 to D5). A review of the drawn first integrator, the model and
+the decimator found E1 to E5, and a sixth finding (E6, capacitance beyond the noise it removes) is
+left to the leaner first integrator. Each row names the bench, row or run that covers it, and
 says what is not covered yet. Rows are those of ``signoff/felspar_loop.toml`` unless noted.
 
 .. list-table::
@@ -20,8 +22,9 @@ says what is not covered yet. Rows are those of ``signoff/felspar_loop.toml`` un
      - The offset budget used a matching constant far below the kit's (pfet_01v8_lvt 10.9 mV·µm), so
        a pair of 20 µm² devices alone gave 3σ of 10.3 mV against 6 mV.
      - serious
-     - Input devices of 200 µm², fold sinks of 470 µm² at gm/ID of 5, PMOS sources of 160 µm².
-     - ``offset_3sigma`` (40 fixed-seed samples at tt, ss_cold and ff_hot).
+     - Input devices of 200 µm², fold sinks of 940 µm² at gm/ID of 5 (336 µm² at gm/ID near 7 since
+       the headroom mend of E5), PMOS sources of 320 µm².
+     - ``offset_3sigma`` (40 fixed-seed samples at tt, ss_cold, ff_hot and ff_hot_low).
    * - R2
      - In the pm and offset decks the summing nodes, the CMFB control node and the T network's middle
        node touch only capacitors, so the operating point at ss_cold biased a dead OTA.
@@ -53,7 +56,8 @@ says what is not covered yet. Rows are those of ``signoff/felspar_loop.toml`` un
    * - R6
      - OTA1 noise left out the fold sinks' flicker, and the SNDR figure was a best case.
      - moderate
-     - Sinks of 470 µm² at gm/ID of 5, Cs1 of 2 pF, SNDR carried at the edge of the g1 window.
+     - Sinks of 940 µm² at gm/ID of 5 (336 µm² since E5), Cs1 of 2 pF, SNDR carried at the edge of
+       the g1 window.
      - ``model_sndr`` at every corner and mode, on the model whose OTA noise comes from .noise of the
        extracted OTA (an estimate), and the SNDR against level and tone in the long-records document.
    * - R7
@@ -66,7 +70,7 @@ says what is not covered yet. Rows are those of ``signoff/felspar_loop.toml`` un
      - With 2 by 2 µm T units, g1 left its window across the capacitor corners.
      - minor
      - 5 by 5 µm units for the T network's series and shunt capacitors.
-     - ``g1c`` at every corner and ``g1c_spread`` over 40 mismatch samples, both on the extracted
+     - ``g1`` at every corner and ``g1_spread`` over 40 mismatch samples, both on the extracted
        first integrator (see D5), and ``model_g1_gain``, whose model takes g1c from a clocked run of
        the extracted first integrator at each corner and mode.
    * - C1
@@ -85,8 +89,8 @@ says what is not covered yet. Rows are those of ``signoff/felspar_loop.toml`` un
      - moderate
      - Fit the first OTA's gain against output voltage, its clipping level and the input-dependent
        sampling error, and put them in the model.
-     - ``gain_ota`` and ``gain_ota_swing`` print the DC gain at zero output and at 0.68 V
-       differential. The model carries the first OTA's gain against output voltage as a polynomial,
+     - ``gain_ota`` and ``gain_ota_swing`` print the DC gain at zero output and at 0.50 V
+       differential (0.68 V before the swing was scaled in E5). The model carries the first OTA's gain against output voltage as a polynomial,
        its clipping level and the input gate's sampled error against level, each fitted at the corner
        and mode, so ``model_sndr`` sees the distortion they cause.
    * - D1
@@ -127,6 +131,52 @@ says what is not covered yet. Rows are those of ``signoff/felspar_loop.toml`` un
      - moderate
      - A clocked bench of the first integrator with u = -1 and D held at 0 (input and DAC cancel) holds
        x2 at +0.5 V, 0 and -0.5 V and prints g1c from the drift of x1 a clock.
-     - ``g1c`` (1.2e-3 to 2.0e-3) at every corner and ``g1c_spread`` over 40 samples, on the extracted
-       first integrator. The planted layout fault ``tmid_routed_in_poly`` adds about 200 fF to the
-       middle node and must fail ``g1c``.
+     - ``g1`` (g1 = g1c c1, 6.0e-4 to 1.0e-3, 0.75 to 1.25 of 8.0e-4) at every corner and
+       ``g1_spread`` over 40 samples, on the extracted first integrator. The planted layout fault
+       ``tmid_routed_in_poly`` adds about 200 fF to the middle node and must fail ``g1``.
+   * - E1
+     - Cs1 carries the input and the DAC, so the summing nodes settle at VCM + (VREFP + VREFN)/2 minus
+       the pins' common mode. Pins at 0.25 V common mode leave the tail in triode at ss_cold, and at
+       ff and 85 C the fold nodes cap the other end, while every bench drove the pins at 0.5 V.
+     - serious
+     - The datasheets and the README state the input common-mode window, 0.40 to 0.70 V, and the loop
+       is held at both of its ends. The window is not widened.
+     - ``input_cm_low`` and ``input_cm_high`` (loop_cm, ones density over 160 clocks at DC +0.4 with
+       the pins' common mode at 0.40 and 0.70 V) at ss_cold and ff_hot_low, on the extracted first
+       integrator.
+   * - E2
+     - The clocked fit at ff_hot in fast mode left 199 µV a clock unexplained and gave g1c 10.6% above
+       the g1c bench, and the model bench only warned.
+     - serious
+     - Reset was held for 8 clocks, and the summing nodes still carried an 8 mV common-mode transient
+       through the fitted clocks. The fit now holds reset for 16 clocks, checks that the output and
+       summing-node common modes move less than 1 mV over the fitted clocks, and fails above 30 µV a
+       clock. A term for a slewed step's extra shortfall keeps slewing out of a1 and g1c.
+     - ``model_g1c_agreement`` (0.97 to 1.03): the model bench runs the drift measurement of the g1c
+       bench itself and prints the clocked g1c over it, at every corner in both modes. The model
+       bench exits non-zero when either check fails.
+   * - E3
+     - The bias bench held ib1 and ib2 at 1.0 V, while the first OTA's diode puts ib1 near 0.27 V at
+       ss_cold, below the mirror's compliance. The fit's OTA decks used ideal current sources.
+     - moderate
+     - The bias bench loads each output with the diode it drives in the modulator. The mirror's
+       self-cascode was widened (bottom devices W/L 2/4, top devices 48/3), which holds its outputs
+       within 1% from about 0.23 V. The fit's OTA decks take IREF through felspar_bias.
+     - ``bias_ib1_fast``, ``bias_ib1_slow``, ``bias_ib2_fast`` and ``bias_ib2_slow`` at every corner,
+       and the model rows, whose fit now biases both OTAs from felspar_bias.
+   * - E4
+     - The crossings document came from the schematic before the layout and before the first OTA's
+       finger change.
+     - moderate
+     - The crossings are to be rerun on the extracted design once every cell is drawn.
+     - Not yet covered. The open item ``crossings_extracted`` stands in ``signoff/pending``.
+   * - E5
+     - At ff, 1.62 V and 85 C the first OTA's gain at the swing end was 32.3 dB in fast mode and the
+       model's g1 gain 1.79 dB in slow mode, because the fold nodes sat highest against the lowest
+       output common mode.
+     - serious
+     - The corner ff_hot_low joins the sign-off corners. The first integrator's swing is scaled to
+       b1 = a1 = 1/6 (Ci1 of 60 units, c1 = 3/4, T network unchanged), the fold sinks are 2.5 µm long
+       and the fold-node bias is lowered (see the design failures document).
+     - Every row at ff_hot_low, with ``gain_ota_swing`` now at 0.50 V, the x1 peak that loop_fast
+       prints at tt.

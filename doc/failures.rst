@@ -70,11 +70,69 @@ Wrong comparator decisions in the modulator.
   then ran to 1.2 to 1.6 V differential. With reltol of 1e-4 in the loop decks no decision of 33 was
   wrong and the peaks fell to 0.76 V and 0.44 V. The comparator bench uses 1e-5 for its 1 mV inputs.
 
-Gain at the swing end missed 50 dB at ff, 1.62 V and 85 C (crossing, not mended).
-  The first OTA's gain at 0.68 V differential output is 32.3 dB in fast mode there, because the low
-  output at 0.46 V leaves the NMOS cascode 50 mV once the sink's saturation voltage grows at 85 C.
-  Three repairs on scratch copies reached 37.8 dB at most, each at a cost elsewhere, and none was
-  kept. The crossings document gives them, and the case stands in the open items.
+Gain at the swing end missed 50 dB at ff, 1.62 V and 85 C (corner ff_hot_low).
+  The first OTA's gain at 0.68 V differential output was 32.3 dB in fast mode there, because the low
+  output at 0.47 V left the NMOS cascode 50 mV once the sink's saturation voltage grew to 0.37 V at
+  85 C. Three repairs on the OTA alone reached 37.8 dB at most (the crossings document gives them).
+  Further attempts, each from ``signoff sim`` of the gain bench with ``--schematic`` at the four
+  corners on 2026-12-24, give the gain at rest and over 40 mV chords centred on three swing points
+  (0.48, 0.56 and 0.68 V) in fast mode at ff_hot_low, in dB:
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Attempt
+       - Rest
+       - 0.48 V
+       - 0.56 V
+       - 0.68 V
+       - Worst rest gain elsewhere
+     * - as built (sinks L of 7 µm)
+       - 60.3
+       -
+       - 38.2
+       - 32.3
+       - 61.0 (ss_cold, slow)
+     * - sinks L of 4 µm
+       - 60.7
+       -
+       - 39.8
+       - 35.6
+       - 62.3
+     * - sinks L of 4 µm, long bias devices 2.2 µm wide (fold nodes lower)
+       - 60.7
+       -
+       - 48.3
+       - 39.5
+       - 57.9 (ff_hot_low, slow)
+     * - the same, PMOS bias diode 6 µm wide (sources lower)
+       - 56.0
+       -
+       - 47.3
+       - 39.1
+       - 54.0 (ss_cold, fast)
+     * - sinks L of 3 µm, long bias devices 2 µm wide
+       - 61.5
+       - 52.2
+       - 46.7
+       - 38.9
+       - 60.5 (ss_cold, slow)
+     * - sinks L of 2.5 µm, long bias devices L of 5 µm (kept)
+       - 61.5
+       - 53.2
+       - 49.8
+       -
+       - 60.8 (ss_cold, slow)
+
+  At ff and 85 C in fast mode the four stacked devices need about 0.78 V of saturation voltage
+  between them, and the cascode bias that keeps slow mode at 60 dB at rest leaves about 0.15 V more
+  on the sinks and the PMOS sources there, so no bias alone gave 50 dB at 0.56 V with 60 dB at rest
+  in both modes. The swing was therefore scaled: b1 = a1 = 1/6 with Ci1 of 60 units, c1 = 3/4 with
+  Cs2 of 6 units and the T network unchanged, which leaves the ideal bitstream as it was and puts the
+  -6 dBFS peak of x1 at 0.45 V (0.50 V in loop_fast at tt with switching transients). The fold sinks
+  are 2.5 µm long and the long bias devices 5 µm, and the gain over 0.48 to 0.52 V, where the
+  gain_ota_swing row now judges it, is 52.2 dB at ff_hot_low in fast mode on the schematic. The sinks' offset share grows, and the offset bench gives
+  3.98 to 4.04 mV (3σ of 40 samples) on the schematic against 3.15 to 3.22 mV before.
 
 OTA layout (felspar_ota)
 ------------------------
