@@ -31,7 +31,7 @@ Pins
    * - INP, INN
      - felspar_mod
      - in
-     - differential input, each pin 0 to 1.0 V, full scale ±1.0 V differential
+     - differential input, each pin 0 to 1.0 V, common mode 0.40 to 0.70 V, full scale ±1.0 V differential
    * - VREFP, VREFN, VCM
      - felspar_mod
      - in
@@ -103,6 +103,11 @@ Operating conditions
      - 1.28
      -
      - MHz
+   * - Input common mode, (INP + INN)/2
+     - 0.40
+     - 0.50
+     - 0.70
+     - V
    * - Input source impedance, each pin
      -
      - 1
@@ -115,8 +120,16 @@ Operating conditions
      - dBFS
 
 The references are the bench's: 1.0 V, 0 V and 0.5 V behind 10 Ω with 100 nF each, and IREF of
-5 µA. The three characterisation corners are tt (1.8 V, 27 °C), ss_cold (ss, 1.62 V, -40 °C,
-resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 °C, resistors and capacitors low).
+5 µA. The four characterisation corners are tt (1.8 V, 27 °C), ss_cold (ss, 1.62 V, -40 °C,
+resistors and capacitors high), ff_hot (ff, 1.98 V, 85 °C, resistors and capacitors low) and
+ff_hot_low (ff, 1.62 V, 85 °C, resistors and capacitors low).
+
+Cs1 carries both the input and the DAC, so the summing nodes settle at VCM + (VREFP + VREFN)/2 minus
+the input common mode, and the input common mode sets the first OTA's input operating point. Below
+0.40 V the OTA's tail leaves saturation at ss_cold. The window of 0.40 to 0.70 V is held in fast mode
+at ss_cold and ff_hot_low by the loop at DC +0.4 of full scale, whose ones density stays within
+0.70 ± 0.015 at both ends, and by the tail's headroom at the low end. Slow mode was not run at the
+ends of the window.
 
 Operation
 ---------
@@ -129,8 +142,8 @@ charge and the feedback DAC applies VREFP or VREFN as DOUT says. The loop follow
 
     x2[n+1] = x2[n] + c1 x1[n] - a2 v[n]
 
-with b1 = a1 = 1/4, c1 = 1/2, a2 = 1/4 and g1c = 1.6e-3, where u is the input over the full scale
-and v = ±1 is DOUT.
+with b1 = a1 = 1/6, c1 = 3/4, a2 = 1/4 and g1c = 1.07e-3 (g1 = g1c c1 = 8.0e-4), where u is the
+input over the full scale and v = ±1 is DOUT.
 
 Reset and start. RST shorts each integrator's outputs together and ties its summing nodes to VCM.
 Hold RST and rst_n for 8 clocks after power-up. The decimator keeps data_valid low for its first three

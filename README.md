@@ -162,7 +162,7 @@ models (`make tables`).
 | Port | Direction | Meaning |
 | --- | --- | --- |
 | VDDA, VSSA | supply | 1.62 to 1.98 V |
-| INP, INN | in | differential input, each pin 0 to 1.0 V, full scale ±1.0 V differential |
+| INP, INN | in | differential input, each pin 0 to 1.0 V, common mode 0.40 to 0.70 V, full scale ±1.0 V differential |
 | VREFP, VREFN, VCM | in | references of 1.0 V, 0 V and 0.5 V |
 | IREF | in | 5 µA sunk, sourced from VDDA |
 | CLK | in | sampling clock |
