@@ -17,6 +17,8 @@ import spectrum  # noqa: E402
 import spice  # noqa: E402
 
 AMPLITUDE = 0.5
+# DC transfer from the fitted loop at these inputs, full scale
+DC_LEVEL = 0.5
 TONE_BIN = 103
 POINTS = 65536
 WARMUP = 1024
@@ -92,6 +94,16 @@ def model_bench(work):
         run(binary, ["--amplitude", str(AMPLITUDE), "--bin", str(TONE_BIN), "--points", str(POINTS),
                      "--warmup", str(WARMUP), "--bits", str(bits), "--x1", str(work / name / "x1.txt")])
         records[name] = spectrum.read_record(bits)
+
+    # DC gain and offset of the fitted loop, for the datasheets' output word
+    streams = []
+    for sign in (1, -1):
+        bits = work / "loop" / f"dc_{'plus' if sign > 0 else 'minus'}.txt"
+        run(work / "loop" / "obj" / "felspar_mod_tb", ["--dc", str(sign * DC_LEVEL), "--points", str(POINTS),
+                                                        "--warmup", str(WARMUP), "--bits", str(bits)])
+        streams.append(spectrum.read_record(bits))
+    dc_gain, dc_offset = spectrum.dc_transfer(streams[0], streams[1], DC_LEVEL)
+    print(f"model dc gain {dc_gain:.5f}, offset {dc_offset * 1e3:.3f} mV of input at +/-{DC_LEVEL} of full scale")
 
     x1 = np.loadtxt(work / "loop" / "x1.txt")
     print(f"model peak |x1|: {np.max(np.abs(x1)):.4f} V")

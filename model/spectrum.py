@@ -78,6 +78,14 @@ def inband_noise(values, tone_bin=103, osr=64):
     return float(band_powers(values, tone_bin, osr)[1])
 
 
+def dc_transfer(plus, minus, level):
+    """Gain and offset, in full-scale units, from the bitstreams of DC inputs +level and -level."""
+    if not level > 0:
+        raise ValueError(f"the DC level must be positive, not {level}")
+    high, low = float(np.mean(plus)), float(np.mean(minus))
+    return (high - low) / (2 * level), (high + low) / 2
+
+
 def main():
     parser = argparse.ArgumentParser(description="Print the SNDR of a record of one value per line.")
     parser.add_argument("record")

@@ -171,3 +171,23 @@ def test_command_fails_on_bad_record(case):
     result = run(CASES / case)
     assert result.returncode != 0
     assert "sndr_db" not in result.stdout
+
+
+def test_dc_transfer_known_gain_and_offset():
+    plus = np.array([1, 1, 1, -1] * 16)     # mean 0.5
+    minus = np.array([-1, -1, -1, 1] * 16)  # mean -0.5
+    assert spectrum.dc_transfer(plus, minus, 0.5) == pytest.approx((1.0, 0.0))
+    assert spectrum.dc_transfer(plus, minus, 0.25) == pytest.approx((2.0, 0.0))
+    shifted = np.array([1, 1, 1, 1, 1, 1, 1, -1] * 8)  # mean 0.75
+    assert spectrum.dc_transfer(shifted, minus, 0.5) == pytest.approx((1.25, 0.125))
+
+
+def test_dc_transfer_swapped_inputs_turn_the_sign():
+    plus = np.array([1, 1, 1, -1] * 16)
+    minus = np.array([-1, -1, -1, 1] * 16)
+    assert spectrum.dc_transfer(minus, plus, 0.5)[0] == pytest.approx(-1.0)
+
+
+def test_dc_transfer_refuses_a_level_of_zero():
+    with pytest.raises(ValueError):
+        spectrum.dc_transfer(np.ones(8), -np.ones(8), 0.0)
