@@ -19,6 +19,11 @@ import spice  # noqa: E402
 AMPLITUDE = 0.5
 # DC transfer from the fitted loop at these inputs, full scale
 DC_LEVEL = 0.5
+
+# The noise-free loop with a coherent tone falls into one periodic orbit, and its in-band noise moves
+# by up to 2 dB when a parameter is rounded to six digits, so the g1 gain takes the mean noise power
+# of records whose inputs differ by these offsets (full scale, at most -83 dBFS and outside the band)
+G1_OFFSETS = [k * 1e-5 for k in range(8)]
 TONE_BIN = 103
 POINTS = 65536
 WARMUP = 1024
@@ -95,6 +100,19 @@ def model_bench(work):
                      "--warmup", str(WARMUP), "--bits", str(bits), "--x1", str(work / name / "x1.txt")])
         records[name] = spectrum.read_record(bits)
 
+    # quiet records with the small input offsets, for the g1 gain
+    tone = AMPLITUDE * np.sin(2 * np.pi * TONE_BIN * np.arange(WARMUP + POINTS) / POINTS)
+    offset_records = {}
+    for name in ("quiet", "quiet_no_g1"):
+        offset_records[name] = []
+        for index, offset in enumerate(G1_OFFSETS):
+            source = work / name / f"offset_{index}.txt"
+            bits = work / name / f"offset_{index}_bits.txt"
+            np.savetxt(source, tone + offset, fmt="%.12e")
+            run(work / name / "obj" / "felspar_mod_tb", ["--input", str(source), "--points", str(POINTS),
+                                                          "--warmup", str(WARMUP), "--bits", str(bits)])
+            offset_records[name].append(spectrum.read_record(bits))
+
     # DC gain and offset of the fitted loop, for the datasheets' output word
     streams = []
     for sign in (1, -1):
@@ -110,10 +128,12 @@ def model_bench(work):
     quiet_sndr = spectrum.sndr_db(records["quiet"], TONE_BIN)
     print(f"model sndr without noise: {quiet_sndr:.2f} dB")
     sndr = spectrum.sndr_db(records["loop"], TONE_BIN)
-    with_g1 = spectrum.inband_noise(records["quiet"], TONE_BIN)
-    without_g1 = spectrum.inband_noise(records["quiet_no_g1"], TONE_BIN)
+    with_g1 = spectrum.mean_inband_noise(offset_records["quiet"], TONE_BIN)
+    without_g1 = spectrum.mean_inband_noise(offset_records["quiet_no_g1"], TONE_BIN)
     if with_g1 <= 0 or without_g1 <= 0:
         raise BenchError("no in-band noise in a record")
+    single = spectrum.inband_noise(records["quiet_no_g1"], TONE_BIN) / spectrum.inband_noise(records["quiet"], TONE_BIN)
+    print(f"model g1 gain of the single records without offset: {10 * math.log10(single):.3f} dB")
     print(f"sndr_db = {sndr:.3f}")
     print(f"g1_gain_db = {10 * math.log10(without_g1 / with_g1):.3f}")
 

@@ -78,6 +78,13 @@ def inband_noise(values, tone_bin=103, osr=64):
     return float(band_powers(values, tone_bin, osr)[1])
 
 
+def mean_inband_noise(records, tone_bin=103, osr=64):
+    """Mean in-band noise power of several records of one loop."""
+    if len(records) == 0:
+        raise ValueError("no records to average")
+    return float(np.mean([inband_noise(values, tone_bin, osr) for values in records]))
+
+
 def dc_transfer(plus, minus, level):
     """Gain and offset, in full-scale units, from the bitstreams of DC inputs +level and -level."""
     if not level > 0:

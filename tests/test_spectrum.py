@@ -191,3 +191,18 @@ def test_dc_transfer_swapped_inputs_turn_the_sign():
 def test_dc_transfer_refuses_a_level_of_zero():
     with pytest.raises(ValueError):
         spectrum.dc_transfer(np.ones(8), -np.ones(8), 0.0)
+
+
+def test_mean_inband_noise_averages_powers():
+    rng = np.random.default_rng(7)
+    quiet = np.sign(np.sin(2 * np.pi * TONE_BIN * np.arange(RECORD) / RECORD) + 1e-9)
+    loud = np.sign(np.sin(2 * np.pi * TONE_BIN * np.arange(RECORD) / RECORD) + rng.uniform(-1, 1, RECORD))
+    first, second = spectrum.inband_noise(quiet), spectrum.inband_noise(loud)
+    assert spectrum.mean_inband_noise([quiet, loud]) == pytest.approx((first + second) / 2)
+    assert spectrum.mean_inband_noise([loud, quiet]) == pytest.approx((first + second) / 2)
+    assert spectrum.mean_inband_noise([loud]) == pytest.approx(second)
+
+
+def test_mean_inband_noise_needs_a_record():
+    with pytest.raises(ValueError):
+        spectrum.mean_inband_noise([])
