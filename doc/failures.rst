@@ -263,3 +263,14 @@ The fit read a common-mode transient as a loop error.
   every other bench. The residual at ff_hot in fast mode fell to 199 µV and g1c to 1.714e-3, and
   every tone record holds 72 dB. That corner and mode still leaves more than ten times the residual
   of the others, its cause is not found, and the bench prints a fit warning there.
+
+The g1 gain moved by 1.8 dB when the fitted parameters were rounded.
+  With the swing scaled, the model bench gave a g1 gain of 1.98 dB at ff_hot_low in fast mode,
+  against its 2 dB row. The same parameters rounded to six digits gave 3.74 dB, and inputs offset by
+  1e-5 to 7e-5 of full scale gave 2.84 to 3.74 dB (1.67 to 4.01 dB at tt in slow mode). The
+  noise-free loop with a coherent tone falls into one periodic orbit, so a single record's in-band
+  noise depends on which orbit it finds. The g1 gain now takes the mean in-band noise power of eight
+  records whose inputs are offset by 0 to 7e-5 of full scale, which gave 3.12 to 4.00 dB over the four
+  corners and both modes (``signoff sim`` of the model bench, 2026-12-24). The SNDR row keeps the
+  single record of the architecture's method. The slow-mode miss of 1.79 dB at ff, 1.62 V and 85 C
+  that the crossings document records came from a single record too.
