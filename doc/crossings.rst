@@ -57,6 +57,13 @@ first integrator. ``make crossings CROSSINGS_VIEW=--schematic`` repeats the run 
 Figures
 -------
 
+The figures below predate the mend of the first integrator's headroom: since then ff_hot_low has been
+a sign-off corner, the first integrator's swing is scaled to b1 = a1 = 1/6, the first OTA's fold sinks
+are 2.5 µm long with a lower fold-node bias, and the bias mirror and its bench were changed. None of
+the crossings has been rerun on that design, and the rerun on the extracted design stands in the open
+items (``crossings_extracted``). The switch figures below also come from the first method, which read
+about half the real resistance.
+
 Every figure below is from the schematic of every cell, from the runs of 2026-12-23 on the
 circuits of commit 2376e15, when the configuration listed no layouts yet. The settle runs at
 ff_hot_low and ss_cold_fastpass were repeated with ``--schematic`` after the settling deck's time
@@ -228,6 +235,9 @@ The 30 runs took 1385 s of user CPU time on one core, and the two settle repeats
 
 Rows missed
 -----------
+
+Both cases of this section were met once ff_hot_low became a sign-off corner and the design was
+mended there (see the design failures document). They are kept as they were found.
 
 One figure misses its row. At ff_hot_low in fast mode the first OTA's gain between 0.66 and 0.70 V
 of differential output is 32.3 dB, against the 50 dB of gain_ota_swing. An operating point at

@@ -10,6 +10,11 @@ Verilator model with the fitted parameters. SNDR is measured as the Felspar-Loop
 states in its section Loop: 65,536 clocks after 1,024, the 4-term Blackman-Harris window, the
 signal in the tone's bin and four bins either side, and the noise in bins 5 to 512 without them.
 
+Every record below was made on the design before the first integrator's swing was scaled to
+b1 = a1 = 1/6 and its fold sinks shortened, and none has been rerun since. The overload-recovery
+figures count clocks until x1 returns inside 0.68 V, the -6 dBFS peak of that design, where the
+measurement now uses 0.46 V.
+
 The records run outside CI from ``sweeps/records.toml``, a configuration of kind models with the
 corners and cells of the sign-off configuration. It holds no rows, so every figure below was
 compared with the specification's limit by reading it.

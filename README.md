@@ -181,7 +181,7 @@ failure stands in `signoff/pending`.
 | Command | What it does |
 | --- | --- |
 | `make sim` | installs the Python packages, draws the layout and runs loop_fast at the typical corner |
-| `make test` | installs the Python packages, draws the layout, runs pytest on the ones-density, spectrum and overload-recovery measurements, prints the open items of `signoff/pending`, then runs `signoff run` on `signoff/felspar_int1.toml` and `signoff/felspar_loop.toml` whole |
+| `make test` | installs the Python packages, draws the layout, runs pytest on the ones-density, spectrum, fit and overload-recovery measurements, prints the open items of `signoff/pending`, then runs `signoff run` on `signoff/felspar_int1.toml` and `signoff/felspar_loop.toml` whole |
 | `make sinc3`, `make flow` | the decimator's benches, and its routed flow, one run each |
 | `make records` | the model's long records and the transistor overload run, outside CI, recorded in the long-records document |
 | `make crossings` | the corner crossings, outside CI, recorded in the crossings document |
@@ -194,6 +194,6 @@ Four faults are planted as patches that signoff applies to a copy of the project
 | Patch | Slip | Row that must catch it |
 | --- | --- | --- |
 | tests/faults/ota2_cmfb_reference_swapped.patch | VCMO and the nominal bias swapped on one of the second OTA's CMFB reference capacitors | startup_int2 |
-| tests/faults/tmid_routed_in_poly.patch | the T network's middle node tmid_p strapped in a wide poly run over the field, about 200 fF to ground | g1c, on the extracted first integrator |
+| tests/faults/tmid_routed_in_poly.patch | the T network's middle node tmid_p strapped in a wide poly run over the field, about 200 fF to ground | g1, on the extracted first integrator |
 | tests/faults/tout_on_wrong_summing_node.patch | the T network's output switches tied to the wrong summing nodes, in the schematic and the layout alike, which turns the sign of g1 | model_g1_gain, on the model fitted from the extracted first integrator |
 | tests/faults/sinc3_integrator_short.patch | the decimator's registers one bit short, so a full-scale input wraps | sinc3_bench |
