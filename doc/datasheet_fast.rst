@@ -153,15 +153,19 @@ released.
 Change of speed. Assert RST and rst_n, change CLK, then MODE, and release both 8 clocks later.
 
 Output word. The decimator sums the bitstream through three integrators and three combs of 20 bits,
-so no input can wrap them, and writes the sum divided by 8 (rounded down). A full-scale input of +1
-gives 32768, which saturates at +32767, and -1 gives -32768.
+so no input can wrap them, and writes the sum divided by 8 (rounded down). An ideal full-scale input
+of +1 would give 32768, which saturates at +32767, and -1 gives -32768. The model fitted in the CI
+run of commit 98523f8 gives a DC gain of 0.9963 to 0.9995 (0.9988 at tt) and an offset of -0.061 to
++0.046 mV of input in fast mode, from the mean bitstream at ±0.5 of full scale over 65,536 clocks,
+so a DC input u gives a mean word of about 32768 u times that gain.
 
 Electrical characteristics
 --------------------------
 
-Fast mode, over the three corners. Where a figure was measured at fewer corners, the conditions say
+Fast mode, over the four corners. Where a figure was measured at fewer corners, the conditions say
 so. The last column names the run; "CI" is the sign-off run of ``.ci/run`` on a clean clone of
-commit 656c46d on 2026-12-23, and "records" the long records of the long-records document.
+commit 98523f8 on 2026-12-24, and "records" the long records of the long-records document, which
+were made on the design before the first integrator's swing was scaled and have not been rerun.
 
 .. list-table::
    :header-rows: 1
@@ -177,9 +181,9 @@ commit 656c46d on 2026-12-23, and "records" the long records of the long-records
      - Run
    * - SNDR
      - -6 dBFS, tone at 8.05 kHz
-     - 73.04
-     - 73.56
-     - 73.56
+     - 72.65
+     - 72.93
+     - 73.12
      - dB
      - model
      - CI
@@ -208,18 +212,18 @@ commit 656c46d on 2026-12-23, and "records" the long records of the long-records
      - model
      - records
    * - In-band quantization noise gain of g1
-     - g1 = 0 against the extracted g1
-     - 3.15
-     - 3.27
-     - 4.18
+     - g1 = 0 against the extracted g1, mean of eight records
+     - 3.12
+     - 3.61
+     - 3.68
      - dB
      - model
      - CI
-   * - Resonator coefficient g1c
+   * - Resonator term g1 = g1c c1
      - drift of x1 against a held x2
-     - 1.549e-03
-     - 1.577e-03
-     - 1.615e-03
+     - 7.71e-04
+     - 7.85e-04
+     - 8.02e-04
      -
      - extracted
      - CI
@@ -234,22 +238,22 @@ commit 656c46d on 2026-12-23, and "records" the long records of the long-records
    * - Supply current, VDDA
      - tt, decimator excluded
      -
-     - 0.7734
+     - 0.7773
      -
      - mA
      - extracted
      - CI
    * - First-integrator settling
      - 0.05% of a 0.5 V step
-     - 41.40
-     - 46.37
-     - 69.76
+     - 45.16
+     - 49.28
+     - 68.99
      - ns
      - extracted
      - CI
    * - First OTA phase margin, integrating phase
      -
-     - 97.77
+     - 97.91
      - 102.8
      -
      - °
@@ -257,24 +261,24 @@ commit 656c46d on 2026-12-23, and "records" the long records of the long-records
      - CI
    * - First OTA phase margin, hold phase
      -
-     - 77.33
-     - 81.36
+     - 82.45
+     - 85.57
      -
      - °
      - extracted
      - CI
    * - First OTA DC gain
      - zero output
-     - 63.85
-     - 64.72
+     - 61.50
+     - 64.25
      -
      - dB
      - extracted
      - CI
    * - First OTA DC gain
-     - 0.68 V differential output
-     - 53.21
-     - 53.21
+     - 0.48 to 0.52 V differential output
+     - 52.21
+     - 62.19
      -
      - dB
      - extracted
@@ -282,8 +286,8 @@ commit 656c46d on 2026-12-23, and "records" the long records of the long-records
    * - First OTA input offset, 3σ
      - 40 mismatch samples, untrimmed
      -
-     - 3.17
-     - 3.22
+     - 4.24
+     - 4.29
      - mV
      - extracted
      - CI
@@ -298,9 +302,25 @@ commit 656c46d on 2026-12-23, and "records" the long records of the long-records
    * - Output common-mode error after start-up
      - 32 clocks from a rail, first / second integrator
      -
-     - 1.68 / 1.65
-     - 2.23 / 16.14
+     - 1.16 / 1.76
+     - 1.51 / 6.06
      - mV
+     - extracted
+     - CI
+   * - Ones density at the ends of the input common-mode window
+     - DC input +0.4, pins at 0.40 and 0.70 V common mode, 160 clocks, ss_cold and ff_hot_low
+     - 0.7000
+     -
+     - 0.7000
+     -
+     - extracted
+     - CI
+   * - First OTA tail headroom
+     - pins at 0.40 V common mode, ss_cold and ff_hot_low
+     - 0.224
+     -
+     - 0.571
+     - V
      - extracted
      - CI
    * - Clock non-overlap
@@ -322,8 +342,8 @@ commit 656c46d on 2026-12-23, and "records" the long records of the long-records
    * - First-integrator RMS output, model against transistors
      - 160 clocks of a 0.5 sine
      -
-     - 0.085
-     - 0.73
+     - 0.091
+     - 4.99
      - %
      - model, extracted
      - CI
@@ -336,9 +356,9 @@ commit 656c46d on 2026-12-23, and "records" the long records of the long-records
      - routed sky130_fd_sc_hd
      - CI
 
-The OTA and sampling noise enter the model as an estimate of 26 to 43 µV rms a clock at the first
-integrator's output and 278 to 362 µV at the second's (records). Without them the model's SNDR at
--6 dBFS rises by 0.0 to 0.4 dB.
+The OTA and sampling noise enter the model as an estimate of 22 to 37 µV rms a clock at the first
+integrator's output and 343 to 435 µV at the second's (CI). Without them the model's SNDR at -6 dBFS
+changes by -0.15 to +0.79 dB.
 
 Typical curves
 --------------

@@ -153,15 +153,19 @@ released.
 Change of speed. Assert RST and rst_n, change CLK, then MODE, and release both 8 clocks later.
 
 Output word. The decimator sums the bitstream through three integrators and three combs of 20 bits,
-so no input can wrap them, and writes the sum divided by 8 (rounded down). A full-scale input of +1
-gives 32768, which saturates at +32767, and -1 gives -32768.
+so no input can wrap them, and writes the sum divided by 8 (rounded down). An ideal full-scale input
+of +1 would give 32768, which saturates at +32767, and -1 gives -32768. The model fitted in the CI
+run of commit 98523f8 gives a DC gain of 0.9962 to 0.9995 (0.9987 at tt) and an offset of 0 to
++0.015 mV of input in slow mode, from the mean bitstream at ±0.5 of full scale over 65,536 clocks,
+so a DC input u gives a mean word of about 32768 u times that gain.
 
 Electrical characteristics
 --------------------------
 
-Slow mode, over the three corners. Where a figure was measured at fewer corners, the conditions say
+Slow mode, over the four corners. Where a figure was measured at fewer corners, the conditions say
 so. The last column names the run; "CI" is the sign-off run of ``.ci/run`` on a clean clone of
-commit 656c46d on 2026-12-23, and "records" the long records of the long-records document.
+commit 98523f8 on 2026-12-24, and "records" the long records of the long-records document, which
+were made on the design before the first integrator's swing was scaled and have not been rerun.
 
 .. list-table::
    :header-rows: 1
@@ -177,9 +181,9 @@ commit 656c46d on 2026-12-23, and "records" the long records of the long-records
      - Run
    * - SNDR
      - -6 dBFS, tone at 2.01 kHz
-     - 73.02
-     - 73.47
-     - 73.47
+     - 72.26
+     - 73.39
+     - 73.39
      - dB
      - model
      - CI
@@ -208,10 +212,10 @@ commit 656c46d on 2026-12-23, and "records" the long records of the long-records
      - model
      - records
    * - In-band quantization noise gain of g1
-     - g1 = 0 against the extracted g1
-     - 2.55
-     - 3.12
-     - 3.25
+     - g1 = 0 against the extracted g1, mean of eight records
+     - 3.34
+     - 3.54
+     - 4.00
      - dB
      - model
      - CI
@@ -226,47 +230,47 @@ commit 656c46d on 2026-12-23, and "records" the long records of the long-records
    * - Supply current, VDDA
      - tt, decimator excluded
      -
-     - 0.2047
+     - 0.2051
      -
      - mA
      - extracted
      - CI
    * - First-integrator settling
      - 0.05% of a 0.5 V step
-     - 104.8
-     - 115.2
-     - 133.5
+     - 133.3
+     - 145.8
+     - 161.2
      - ns
      - extracted
      - CI
    * - First OTA phase margin, integrating phase
      -
-     - 86.33
-     - 89.40
+     - 89.94
+     - 92.89
      -
      - °
      - extracted
      - CI
    * - First OTA phase margin, hold phase
      -
-     - 72.24
-     - 73.70
+     - 80.38
+     - 82.29
      -
      - °
      - extracted
      - CI
    * - First OTA DC gain
      - zero output
-     - 60.99
-     - 61.99
+     - 60.77
+     - 61.97
      -
      - dB
      - extracted
      - CI
    * - First OTA DC gain
-     - 0.68 V differential output
-     - 59.18
-     - 60.56
+     - 0.48 to 0.52 V differential output
+     - 59.70
+     - 61.38
      -
      - dB
      - extracted
@@ -274,8 +278,8 @@ commit 656c46d on 2026-12-23, and "records" the long records of the long-records
    * - First OTA input offset, 3σ
      - 40 mismatch samples, untrimmed
      -
-     - 3.17
-     - 3.22
+     - 4.24
+     - 4.29
      - mV
      - extracted
      - CI
@@ -290,8 +294,8 @@ commit 656c46d on 2026-12-23, and "records" the long records of the long-records
    * - Output common-mode error after start-up
      - 32 clocks from a rail, first / second integrator
      -
-     - 2.66 / 1.48
-     - 2.87 / 5.63
+     - 1.37 / 1.50
+     - 2.11 / 6.07
      - mV
      - extracted
      - CI
@@ -320,9 +324,9 @@ commit 656c46d on 2026-12-23, and "records" the long records of the long-records
      - routed sky130_fd_sc_hd
      - CI
 
-The OTA and sampling noise enter the model as an estimate of 30 to 49 µV rms a clock at the first
-integrator's output and 306 to 385 µV at the second's (records). Without them the model's SNDR at
--6 dBFS changes by -0.2 to +0.1 dB, within the spread that the tone records show.
+The OTA and sampling noise enter the model as an estimate of 25 to 38 µV rms a clock at the first
+integrator's output and 380 to 467 µV at the second's (CI). Without them the model's SNDR at -6 dBFS
+rises by 0.01 to 1.07 dB.
 
 Typical curves
 --------------

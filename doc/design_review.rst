@@ -92,7 +92,8 @@ says what is not covered yet. Rows are those of ``signoff/felspar_loop.toml`` un
      - Fit the first OTA's gain against output voltage, its clipping level and the input-dependent
        sampling error, and put them in the model.
      - ``gain_ota`` and ``gain_ota_swing`` print the DC gain at zero output and at 0.50 V
-       differential (0.68 V before the swing was scaled in E5). The model carries the first OTA's gain against output voltage as a polynomial,
+       differential (0.68 V before the swing was scaled in E5). The model carries the first OTA's
+       gain against output voltage as a polynomial,
        its clipping level and the input gate's sampled error against level, each fitted at the corner
        and mode, so ``model_sndr`` sees the distortion they cause.
    * - D1

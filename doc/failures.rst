@@ -249,6 +249,20 @@ These were faults of the decks, not of the circuits, and are kept because they c
   which moved g1c only to 1.26e-3 to 1.35e-3, inside its window, so the clean-clone CI run failed
   its faults check. The run is now 8.6 µm wide and reaches past the array corner (207 fF).
 
+Bias mirror (felspar_bias)
+--------------------------
+
+Mirror outputs out of their 1% window once loaded by the OTA diodes (review E3).
+  With each output sinking into the diode it drives in the modulator, rather than held at 1.0 V,
+  ib1 sat at 0.27 V at ss_cold and read 9.80 µA in fast mode and 2.469 µA in slow mode, and ib2 read
+  1.268 µA at ff_hot in slow mode at 1.64 V (``signoff sim`` of the bias bench with ``--schematic``,
+  2026-12-24). The self-cascode's bottom devices had too high a saturation voltage and its top devices
+  too little gain. The bottom devices are now W/L 2/4 and the top devices 48/3 in four fingers, which
+  holds each output within 1% from about 0.23 V, and the worst error is 0.39%. Direct operating-point
+  runs of other sizes on the same headers gave worst errors of 0.31 to 3.45%. The larger top devices
+  slow the mirror's change of mode to about 1.6 µs, inside the reset that a change of speed holds,
+  and mode_change_density still reads 0.3008.
+
 Real-number model
 -----------------
 
@@ -274,3 +288,14 @@ The g1 gain moved by 1.8 dB when the fitted parameters were rounded.
   corners and both modes (``signoff sim`` of the model bench, 2026-12-24). The SNDR row keeps the
   single record of the architecture's method. The slow-mode miss of 1.79 dB at ff, 1.62 V and 85 C
   that the crossings document records came from a single record too.
+
+The fit's residual at ff_hot came from the summing nodes, not the outputs (review E2).
+  With reset held for 8 clocks the outputs' common mode had nearly settled by the first fitted clock
+  at ff_hot, but it was still falling 12 mV at release, and Ci1 carried most of that onto the summing
+  nodes, which dropped from 0.5000 to 0.4917 V and took about 20 clocks to recover through Cs1. The fit
+  now holds reset for 16 clocks and fails when either common mode moves more than 1 mV over the fitted
+  clocks. On the design before the swing was scaled that left 45 µV a clock at ff_hot and 63 µV at
+  ff_hot_low in fast mode, above the new 30 µV bound, so the fit failed there. On the scaled design the
+  residual at ff_hot in fast mode was 31 µV, most of it on the largest (0.30 V) step, and a
+  step |step| term in the regression, for a slewed step's extra shortfall, brought it to 17 µV with
+  g1c moved by 0.2%. Every corner and mode now leaves 5 to 17 µV (CI run of 2026-12-24).

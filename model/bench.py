@@ -83,9 +83,10 @@ def model_bench(work):
     print_parameters(parameters, report)
 
     # clocked g1c against the drift of x1 under a held x2
+    # a g1c of the wrong sign is printed and judged by the rows, not refused here
     g1c_bench = fit.g1c_drift(mode, work / "fit")
-    if not g1c_bench > 0:
-        raise BenchError(f"the drift run gives g1c of {g1c_bench:.4g}, not positive")
+    if not math.isfinite(g1c_bench) or g1c_bench == 0:
+        raise BenchError(f"the drift run gives g1c of {g1c_bench:.4g}")
     print(f"g1c_bench = {g1c_bench:.6g}")
     print(f"g1c_ratio = {report['g1c_clocked'] / g1c_bench:.5f}")
 

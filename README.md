@@ -43,79 +43,100 @@ datasheet: doc/datasheet_fast.rst and doc/datasheet_slow.rst.
 
 ## Results
 
-Every figure below comes from the CI run of 2026-12-23 (`.ci/run` on a clean clone of commit
-656c46d, which ran `signoff run` whole on both configurations and ended in SIGNOFF PASS for each).
+Every figure below comes from the CI run of 2026-12-24 (`.ci/run` on a clean clone of commit
+98523f8, which ran `signoff run` whole on both configurations and ended in SIGNOFF PASS for each).
 In each bench that holds felspar_ota or felspar_int1_sc those cells are extracted (capacitance only)
 from the layout that `make layout` draws, and the rest is schematic, so signoff prints such rows as
 met on the schematic. "Extracted" below means the first integrator is extracted, and "model" the
 real-number model with its parameters fitted at the corner and mode from block runs of those
-netlists. A range gives the worst and best over both modes where the row is held in both.
+netlists. A range gives the worst and best over both modes where the row is held in both. The
+corner ff_hot_low is ff at 1.62 V and 85 C with low resistors and capacitors.
 
-| Row | Limit | tt | ss_cold | ff_hot | View |
-| --- | --- | --- | --- | --- | --- |
-| model_sndr, -6 dBFS | at least 72 dB | 73.47 to 73.56 dB | 73.04 to 73.17 dB | 73.02 to 73.26 dB | model |
-| model_sndr_stretch | at least 77 dB | as above | | | model, unmet stretch row |
-| model_g1_gain | at least 2 dB | 3.12 to 3.27 dB | 3.25 to 4.18 dB | 2.55 to 3.16 dB | model |
-| model_agreement, first-integrator RMS output, fast mode | at most 10% | 0.085% | 0.73% | 0.19% | model against extracted |
-| ones_density_fast, DC +0.4, 256 clocks | 0.685 to 0.715 | 0.6992 | 0.6992 | 0.6992 | extracted |
-| ones_density_slow, DC -0.4, 256 clocks | 0.285 to 0.315 | 0.3008 | | | extracted |
-| supply_fast | at most 1.0 mA | 0.773 mA | | | extracted |
-| supply_slow | at most 0.25 mA | 0.205 mA | | | extracted |
-| settle_fast, 0.05% of 0.5 V | at most 80 ns | 46.4 ns | 69.8 ns | 41.4 ns | extracted |
-| settle_slow | at most 320 ns | 115.2 ns | 133.5 ns | 104.8 ns | extracted |
-| pm_ota, integrating phase | at least 55° | 89.4 to 102.8° | 95.1 to 100.1° | 86.3 to 97.8° | extracted |
-| pm_int2, integrating phase | at least 55° | 84.8 to 85.6° | 85.6 to 87.4° | 84.1 to 84.4° | schematic |
-| startup_int1, 32 clocks from a rail | at most 20 mV | 1.68 to 2.66 mV | 2.23 to 2.87 mV | 0.74 to 1.18 mV | extracted |
-| startup_int2 | at most 20 mV | 1.48 to 1.65 mV | 5.63 to 16.14 mV | 2.36 to 3.78 mV | extracted |
-| offset_3sigma, 40 samples | within ±6 mV | 3.17 mV | 3.22 mV | 3.15 mV | extracted |
-| offset_3sigma_stretch | within ±3 mV | 3.17 mV | 3.22 mV | 3.15 mV | extracted, unmet stretch row |
-| sinc3_bench, sinc3_reset | no failure, no unknown | 0, 0 (471 words checked) | | | RTL, and gates for the reset test |
-| flow_setup_slack, flow_hold_slack | at least 0 | 145.07 ns, 0.159 ns | | | routed, sky130_fd_sc_hd slow and fast |
-| flow_route | no violation | 0 | | | routed, 904 cells |
+| Row | Limit | tt | ss_cold | ff_hot | ff_hot_low | View |
+| --- | --- | --- | --- | --- | --- | --- |
+| model_sndr, -6 dBFS | at least 72 dB | 72.93 to 73.39 dB | 73.12 to 73.21 dB | 72.96 to 73.04 dB | 72.26 to 72.65 dB | model |
+| model_sndr_stretch | at least 77 dB | as above | | | | model, unmet stretch row |
+| model_g1_gain | at least 2 dB | 3.54 to 3.61 dB | 3.68 to 4.00 dB | 3.12 to 3.34 dB | 3.36 to 3.54 dB | model |
+| model_agreement, first-integrator RMS output, fast mode | at most 10% | 0.091% | 4.99% | 0.32% | 1.02% | model against extracted |
+| ones_density_fast, DC +0.4, 256 clocks | 0.685 to 0.715 | 0.6992 | 0.6992 | 0.6992 | 0.6992 | extracted |
+| ones_density_slow, DC -0.4, 256 clocks | 0.285 to 0.315 | 0.3008 | | | | extracted |
+| supply_fast | at most 1.0 mA | 0.777 mA | | | | extracted |
+| supply_slow | at most 0.25 mA | 0.205 mA | | | | extracted |
+| settle_fast, 0.05% of 0.5 V | at most 80 ns | 49.3 ns | 69.0 ns | 45.2 ns | 48.6 ns | extracted |
+| settle_slow | at most 320 ns | 145.8 ns | 161.2 ns | 133.3 ns | 136.6 ns | extracted |
+| pm_ota, integrating phase | at least 55° | 92.9 to 102.8° | 99.2 to 102.7° | 89.9 to 97.9° | 91.5 to 100.6° | extracted |
+| pm_int2, integrating phase | at least 55° | 84.8 to 85.6° | 85.6 to 87.4° | 84.1 to 84.4° | 84.4 to 85.2° | schematic |
+| startup_int1, 32 clocks from a rail | at most 20 mV | 1.16 to 1.37 mV | 1.51 to 2.11 mV | 0.06 to 0.23 mV | 0.33 to 0.89 mV | extracted |
+| startup_int2 | at most 20 mV | 1.50 to 1.76 mV | 6.06 to 6.07 mV | 2.80 to 3.47 mV | 2.14 to 3.07 mV | extracted |
+| offset_3sigma, 40 samples | within ±6 mV | 4.24 mV | 4.29 mV | 4.21 mV | 4.23 mV | extracted |
+| offset_3sigma_stretch | within ±3 mV | as above | | | | extracted, unmet stretch row |
+| sinc3_bench, sinc3_reset | no failure, no unknown | 0, 0 | | | | RTL, and gates for the reset test |
+| flow_setup_slack, flow_hold_slack | at least 0 | 145.07 ns, 0.159 ns | | | | routed, sky130_fd_sc_hd slow and fast |
+| flow_route | no violation | 0 | | | | routed |
 
 The stretch row of 77 dB lies above what this loop order and quantizer reach at -6 dBFS, as the
-architecture says. startup_int2 at ss_cold in fast mode reads whichever value the second
-integrator's one-clock common-mode average takes at clock 32, which swings with the loop's bit
-pattern from clock to clock. SNDR against input level and tone, and the overload recovery, are in
-the long-records document, and each mode's characteristics in its datasheet.
+architecture says. The model's g1 gain is the mean over eight noise-free records whose inputs
+differ by up to 7e-5 of full scale, because a single record's in-band noise depends on which
+periodic orbit the loop finds (see the design failures document). The SNDR against input level and
+tone and the overload recovery in the long-records document were made on the design before the
+swing was scaled and have not been rerun. Each mode's characteristics are in its datasheet.
 
 settle_fast is also held in `signoff/felspar_int1.toml`, the configuration of the drawn first
 integrator, which adds Magic and KLayout DRC, the LVS match and the extraction. There the bias
 block, the clock generator and the second integrator's sampling network are included by the settle
-deck as schematics, and signoff notes them as kit devices in no layout. Its spec check
-(`signoff run signoff/felspar_int1.toml --only spec`) gave the same 46.4, 70.1 and 41.4 ns.
+deck as schematics, and signoff notes them as kit devices in no layout. In the same CI run it gave
+49.3, 69.0 and 45.2 ns at tt, ss_cold and ff_hot, the three corners of its locked limits.
 
-The project's own rows hold the architecture's budgets at every corner unless noted.
+The settling rows judge a 0.5 V step of x1. With b1 = a1 = 1/6 the loop's own largest step is
+0.33 V, so the settle deck drives the references and the input over 1.5 V to reach 0.5 V, which
+slews half as long again as any step the loop makes.
+
+The project's own rows hold the architecture's budgets at the four corners unless noted.
 
 | Row | Limit | Worst figure | View |
 | --- | --- | --- | --- |
-| pm_hold, first OTA in the hold phase | at least 55° | 72.2° (ff_hot, slow) | extracted |
+| input_cm_low, input_cm_high, loop at DC +0.4 with the pins' common mode at 0.40 and 0.70 V (ss_cold, ff_hot_low) | 0.685 to 0.715 | 0.7000 at both | extracted |
+| input_cm_tail, first OTA tail headroom at 0.40 V of pin common mode | at least 0.19 V | 0.224 V (ss_cold) | extracted |
+| model_g1c_agreement, clocked fit's g1c against the drift measurement | 0.97 to 1.03 | 0.995 (ff_hot_low, fast) to 1.020 (ff_hot, fast) | extracted |
+| pm_hold, first OTA in the hold phase | at least 55° | 80.4° (ff_hot, slow) | extracted |
 | pm_int2_hold | at least 55° | 79.8° (ff_hot, slow) | schematic |
-| pm_cm_in, pm_cm_out, offset_cm_out (operating points of those decks) | at most 20 mV | 5.5, 3.3, 7.7 mV | extracted |
-| gain_ota, first OTA DC gain at zero output | at least 60 dB | 61.0 dB (ss_cold, slow) | extracted |
-| gain_ota_swing, at 0.68 V differential | at least 50 dB | 53.2 dB (tt, fast) | extracted |
+| pm_cm_in, pm_cm_out, offset_cm_out (operating points of those decks) | at most 20 mV | 5.5, 2.7, 5.1 mV | extracted |
+| gain_ota, first OTA DC gain at zero output | at least 60 dB | 60.8 dB (ss_cold, slow) | extracted |
+| gain_ota_swing, at 0.50 V differential | at least 50 dB | 52.2 dB (ff_hot_low, fast) | extracted |
 | switch_input, input gate, 0 to 1.0 V | at most 5 kΩ | 2.98 kΩ (ss_cold) | extracted |
 | switch_ref, VREFP switch | at most 1 kΩ | 0.91 kΩ (ss_cold) | extracted |
-| g1c, resonator term of the T network | 1.2e-3 to 2.0e-3 | 1.549e-3 (ff_hot) to 1.615e-3 (ss_cold), 1.577e-3 at tt | extracted |
-| g1c_spread, 40 samples at tt | 1.2e-3 to 2.0e-3 | 1.573e-3 to 1.580e-3 | extracted |
-| int1_cm_mismatch, first integrator output common mode, 40 samples at tt | at most 20 mV | 6.33 mV | extracted |
+| g1, g1c c1 with c1 = 3/4 | 6.0e-4 to 1.0e-3 | 7.71e-4 (ff_hot) to 8.02e-4 (ss_cold), 7.85e-4 at tt | extracted |
+| g1_spread, 40 samples at tt | 6.0e-4 to 1.0e-3 | 7.84e-4 to 7.87e-4 | extracted |
+| int1_cm_mismatch, first integrator output common mode, 40 samples at tt | at most 20 mV | 3.68 mV | extracted |
 | comp_offset, comparator, 3σ of 40 samples at tt | within ±50 mV | 28.1 mV | schematic |
 | mode_change_density, fast to slow under RST, DC -0.4 (ss_cold) | 0.285 to 0.315 | 0.3008 | extracted |
 | clk_nonoverlap | at least 2 ns | 3.61 ns (ff_hot) | schematic |
 | clk_delay, delayed phase after its phase | at least 0.5 ns | 0.90 ns (ff_hot) | schematic |
 | comp_decisions, ±1 mV inputs | 16 of 16 | 16 | schematic |
 | comp_dout_delay | 2 to 40 ns | 5.8 to 9.9 ns | schematic |
-| bias_ib1, bias_ib2 | within 1% | 0.44% | schematic |
+| bias_ib1, bias_ib2, each output into the OTA diode it drives | within 1% | 0.39% (ib2, ff_hot, slow) | schematic |
 | clock, comparator and bias currents at tt | 60/15, 20/5, 40/25 µA | 34.0/8.5, 0.65/0.16, 13.9/13.9 µA | schematic |
 
-At DC +0.4 the loop benches print the waveform peaks of x1 and x2, switching transients included:
-0.68 V and 0.44 V in fast mode at tt. The first OTA runs at twice the current of its first cut (a
-320 µA tail in fast mode), because slewing after the wrong-way jump at the start of each integrating
-phase set its settling time at ss_cold (see the design failures document).
+The first integrator's swing is scaled to b1 = a1 = 1/6 (Ci1 of 60 units against Cs1 of 10), with
+c1 = 3/4 and g1c = 1.07e-3, so that g1 = g1c c1 stays 8.0e-4 and the ideal bitstream is that of the
+plan's coefficients. The first OTA's fold sinks are 2.5 µm long and its fold nodes sit lower, so
+that its four stacked devices keep their gain at ff, 1.62 V and 85 C (see the design failures
+document). gain_ota_swing is judged over 0.48 to 0.52 V, the x1 peak that loop_fast prints at DC
++0.4 with switching transients included: 0.506 V at tt, 0.492 V at ss_cold, 0.512 V at ff_hot and
+0.490 V at ff_hot_low. The settled peak of x1 at -6 dBFS in the model is 0.45 V. In slow mode the
+loop's peak with transients is 0.643 V at tt, and the slow-mode gain over 0.66 to 0.70 V is at least
+58.1 dB at every corner (`signoff sim` of a scratch copy of the gain bench with that chord,
+schematic, 2026-12-24). The first OTA runs at a 320 µA tail in fast mode, because slewing after the
+wrong-way jump at the start of each integrating phase sets its settling time at ss_cold.
 
-The corner crossings are recorded in the crossings document. At ff, 1.62 V and 85 C the first OTA's
-gain at the 0.68 V swing end falls to 32.3 dB in fast mode. The model fitted there keeps 72.20 dB of
-SNDR in fast mode, but its g1 gain falls to 1.79 dB in slow mode. Both cases stand in the open items.
+The input common-mode window of 0.40 to 0.70 V is held in fast mode. The ones density stays at
+0.70 from 0.25 to 0.80 V of pin common mode, so it does not mark the window's ends. The low end is
+set by the tail's headroom at ss_cold, 0.224 V against its saturation voltage of 0.19 V. The high end
+leaves the pins inside 0 to 1.0 V at DC +0.4 of full scale with 0.1 V to spare. The window was not
+widened.
+
+The corner crossings are recorded in the crossings document, on the schematic of an earlier design.
+Their rerun on the extracted design stands in the open items.
 
 ## Layout
 
@@ -125,17 +146,17 @@ with tools/plot_layout.py). The GDS goes to build/layout and is never committed.
 
 | Cell | Area | Extracted wiring capacitance | Contents |
 | --- | --- | --- | --- |
-| felspar_ota | 11,277 µm² (87.6 × 128.7 µm) | 1,701 fF | common-centroid input quad with dummies in its own n-well on tail, sinks and sources interdigitated (ABBA) with dummies, substrate ring on vssa, CMFB capacitors and switches; 172 transistors once extracted |
-| felspar_int1_sc | 51,056 µm² (265.6 × 192.2 µm) | 2,259 fF | Cs1 and Ci1 as 20 mirrored columns of 10 × 10 µm units in a ring of 52 dummies, the T network's 5 × 5 µm units in a row over dummies, two switch rows with their clock buses |
+| felspar_ota | 9,578 µm² (87.6 × 109.3 µm) | 1,535 fF | common-centroid input quad with dummies in its own n-well on tail, fold sinks in one interdigitated (ABBA) row and sources interdigitated with dummies, substrate ring on vssa, CMFB capacitors and switches; 170 transistors once extracted |
+| felspar_int1_sc | 68,738 µm² (357.6 × 192.2 µm) | 2,927 fF | Cs1 and Ci1 as 28 mirrored columns of 10 × 10 µm units in a ring of 70 dummies, the T network's 5 × 5 µm units in a row over dummies, two switch rows with their clock buses |
 
-Figures are from `signoff run signoff/felspar_int1.toml --only drc,lvs,pex` on 2026-12-23. Magic
-extracts each finger as a transistor of its own, and their number sets the CPU time of every bench
-that holds the OTA, so its sinks and cascodes are drawn with few, wide fingers (see the design
-failures document). The
-middle nodes of the T network carry 9 fF to ground each, and g1c on the drawn cell is about 1.5%
-below the schematic's. Magic adds about 9.4 fF between the plates of every 10 × 10 µm unit on top of
-the kit's own edge term, so each extracted capacitor reads 4.5 to 5% high. Cs1 and Ci1 scale alike,
-so b1 and a1 keep their ratio.
+Areas and wiring capacitance are from the CI run of 2026-12-24 (`signoff run
+signoff/felspar_int1.toml`, clean clone of commit 98523f8). Magic extracts each finger as a
+transistor of its own, and their number sets the CPU time of every bench that holds the OTA, so its
+sinks and cascodes are drawn with few, wide fingers (see the design failures document). The middle
+nodes of the T network carried 9 fF to ground each in the extraction of 2026-12-23, and the T row is
+drawn as it was then. Magic adds about 9.4 fF between the plates
+of every 10 × 10 µm unit on top of the kit's own edge term, so each extracted capacitor reads 4.5 to
+5% high. Cs1 and Ci1 scale alike, so b1 and a1 keep their ratio.
 
 ## Blocks
 
