@@ -173,3 +173,25 @@ Running the drawn integrator's configuration alongside the modulator's, rather t
 tried in a third whole CI run (clean clone of commit 17272a0). It ended in SIGNOFF PASS for both after
 36 min 51 s and 243 CPU-minutes, since the two runs' processes then shared the cores, and the change was
 taken back.
+
+Whole CI run with the fourth corner
+-----------------------------------
+
+The corner ff_hot_low adds a fourth run to every row held at every corner, and the loop at the ends
+of the input common-mode window adds four loop_cm runs. A whole CI run (``.ci/run`` on a clean clone
+of commit 98523f8 with an empty HOME, 8 cores, 2026-12-24, nothing else on the machine after its
+first minutes) took 56 min 29 s of wall time and 344 min of user and system CPU time. Its spec check
+passed every row in 2,242 s and its faults check took 1,048 s, the four faults one after another.
+That run failed its faults check, because the model bench stopped on the wrong-signed g1c that the
+planted fault tout_on_wrong_summing_node gives, so the row had no figure to miss. The bench now prints
+that g1c for the rows to judge.
+
+Measured from the run folders' times under that load, loop_fast took 726 to 840 s a corner, loop_slow
+825 s, mode_change 997 s, loop_cm 500 to 637 s a run, agreement 676 to 785 s a corner and each g1c
+run about 50 to 65 s. loop_cm alone on one core took 516 s of user time at ss_cold (``signoff sim``
+under ``/usr/bin/time``, 2026-12-24, on the design before the swing was scaled). The other new and
+changed benches were not timed alone.
+
+A second whole CI run on a clean clone of commit 81b31a5, with the model bench printing the
+wrong-signed g1c, gave every spec figure equal to the first run's, its spec check passing every row
+in 2,452 s.

@@ -155,7 +155,7 @@ Change of speed. Assert RST and rst_n, change CLK, then MODE, and release both 8
 Output word. The decimator sums the bitstream through three integrators and three combs of 20 bits,
 so no input can wrap them, and writes the sum divided by 8 (rounded down). An ideal full-scale input
 of +1 would give 32768, which saturates at +32767, and -1 gives -32768. The model fitted in the CI
-run of commit 98523f8 gives a DC gain of 0.9962 to 0.9995 (0.9987 at tt) and an offset of 0 to
+run of commit 81b31a5 gives a DC gain of 0.9962 to 0.9995 (0.9987 at tt) and an offset of 0 to
 +0.015 mV of input in slow mode, from the mean bitstream at ±0.5 of full scale over 65,536 clocks,
 so a DC input u gives a mean word of about 32768 u times that gain.
 
@@ -164,7 +164,7 @@ Electrical characteristics
 
 Slow mode, over the four corners. Where a figure was measured at fewer corners, the conditions say
 so. The last column names the run; "CI" is the sign-off run of ``.ci/run`` on a clean clone of
-commit 98523f8 on 2026-12-24, and "records" the long records of the long-records document, which
+commit 81b31a5 on 2026-12-24, and "records" the long records of the long-records document, which
 were made on the design before the first integrator's swing was scaled and have not been rerun.
 
 .. list-table::
