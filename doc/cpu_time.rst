@@ -193,5 +193,6 @@ under ``/usr/bin/time``, 2026-12-24, on the design before the swing was scaled).
 changed benches were not timed alone.
 
 A second whole CI run on a clean clone of commit 81b31a5, with the model bench printing the
-wrong-signed g1c, gave every spec figure equal to the first run's, its spec check passing every row
-in 2,452 s.
+wrong-signed g1c, gave every spec figure equal to the first run's and ended in SIGNOFF PASS for both configurations
+after 63 min 6 s of wall time and 377 min of CPU time. Its spec check took 2,452 s and its faults
+check, with all four faults caught, 1,219 s.
