@@ -4,13 +4,10 @@ felspar_int1 resonator coefficient g1c from the drift of x1 against a held x2
 
 .param tclk = {mode > 0.5 ? 195.3125n : 781.25n}
 .param clocks = 5
-* c1 of the second array, cs2 over ci2 in equal units (6 and 8)
-.param c1 = 0.75
 .param tswap1 = {(8 + clocks - 0.25) * tclk}
 .param tswap2 = {(8 + 2 * clocks - 0.25) * tclk}
 .csparam tclkv = {tclk}
 .csparam clocksv = {clocks}
-.csparam c1v = {c1}
 
 * supplies and references
 vdda vdda 0 {vdd}
@@ -52,6 +49,26 @@ xload x1p x1n vrefp vrefn vcm sump2 sumn2 x2p x2n rsi rsib p1 p1b p2 p2b p1d p1d
 vsump2 sump2 vcm 0
 vsumn2 sumn2 vcm 0
 
+* c1 as simulated: two copies of the second array held in phase 1, each read from the currents into
+* its held nodes, cs2 from x1 to the top plates' vcm and ci2 from x2 to the summing node. In a
+* mismatch sample the copies draw their own capacitors, as a second array on the die would
+vc1_cma c1_cma 0 0.5
+vc1_suma c1_suma 0 0.5
+vc1_x1pa c1_x1pa 0 dc {vdd/2} ac 1
+vc1_x2na c1_x2na 0 dc {vdd/2} ac 1
+xc1a c1_x1pa c1_x1na vrefp vrefn c1_cma c1_sumpa c1_suma c1_x2pa c1_x2na vssa vdda vdda vssa vssa vdda vdda vssa vssa vdda vssa vdda vssa vdda vdda vssa felspar_int2_sc
+vc1_x1na c1_x1na 0 {vdd/2}
+vc1_x2pa c1_x2pa 0 {vdd/2}
+vc1_sumpa c1_sumpa 0 0.5
+vc1_cmb c1_cmb 0 0.5
+vc1_sumb c1_sumb 0 0.5
+vc1_x1nb c1_x1nb 0 dc {vdd/2} ac 1
+vc1_x2pb c1_x2pb 0 dc {vdd/2} ac 1
+xc1b c1_x1pb c1_x1nb vrefp vrefn c1_cmb c1_sumb c1_sumnb c1_x2pb c1_x2nb vssa vdda vdda vssa vssa vdda vdda vssa vssa vdda vssa vdda vssa vdda vdda vssa felspar_int2_sc
+vc1_x1pb c1_x1pb 0 {vdd/2}
+vc1_x2nb c1_x2nb 0 {vdd/2}
+vc1_sumnb c1_sumnb 0 0.5
+
 * ib2 into a stand-in for the second ota's diode
 xib2 ib2 ib2 vdda vdda sky130_fd_pr__pfet_01v8_lvt w=3.2 l=1 ad=0.928 as=0.928 pd=6.98 ps=6.98
 
@@ -61,7 +78,7 @@ xib2 ib2 ib2 vdda vdda sky130_fd_pr__pfet_01v8_lvt w=3.2 l=1 ad=0.928 as=0.928 p
 
 .control
 set num_threads=1
-save v(x1p) v(x1n) v(vcmo)
+save v(x1p) v(x1n) v(vcmo) i(vc1_cma) i(vc1_cmb) i(vc1_suma) i(vc1_sumb)
 let last = 8 + 3*clocksv
 let t_stop = (last + 0.5)*tclkv
 tran 2n $&t_stop
@@ -113,8 +130,7 @@ print drift_plus_mv drift_zero_mv drift_minus_mv
 
 * x2 of +0.5, 0 and -0.5 V is symmetric, so the regression slope is the outer difference
 let g1c = -(slope[0] - slope[2])/1.0
-let g1 = g1c*c1v
-print g1c g1
+print g1c
 
 * output common mode over the last clock
 let t_from = (last - 0.5)*tclkv
@@ -124,6 +140,14 @@ meas tran cm_x1 avg cm1 from=$&t_from to=$&t_to
 meas tran cm_ref avg v(vcmo) from=$&t_from to=$&t_to
 let cm_error_mv = abs(cm_x1 - cm_ref)*1e3
 print cm_error_mv
+
+* c1 from the held copies, both sides, at 1 MHz
+ac lin 1 1meg 1meg
+let cs2 = abs(imag(i(vc1_cma))) + abs(imag(i(vc1_cmb)))
+let ci2 = abs(imag(i(vc1_suma))) + abs(imag(i(vc1_sumb)))
+let c1 = cs2/ci2
+let g1 = tran1.g1c*c1
+print c1 g1
 .endc
 
 .end

@@ -28,6 +28,10 @@ TONE_BIN = 103
 POINTS = 65536
 WARMUP = 1024
 
+# one record's SNDR moves by about 0.7 dB with its noise seed, so the figure is that of the mean
+# signal and mean noise power of these seeds
+SEEDS = range(1, 9)
+
 # agreement: reset, warm-up and measured clocks of the transistor run, sine period in clocks
 AGREEMENT_RESETS = 8
 AGREEMENT_WARMUP = 16
@@ -72,6 +76,17 @@ def run(binary, arguments):
         raise BenchError(f"{binary} {' '.join(arguments)}: {result.stderr.strip() or 'failed'}")
 
 
+def seeded_records(binary, folder, seeds=SEEDS, amplitude=AMPLITUDE, tone_bin=TONE_BIN):
+    """The -6 dBFS record once for each noise seed."""
+    records = []
+    for seed in seeds:
+        bits = Path(folder) / f"bits_seed{seed}.txt"
+        run(binary, ["--amplitude", repr(float(amplitude)), "--bin", str(tone_bin), "--points", str(POINTS),
+                     "--warmup", str(WARMUP), "--seed", str(seed), "--bits", str(bits)])
+        records.append(spectrum.read_record(bits))
+    return records
+
+
 def print_parameters(parameters, report):
     for name, value in {**parameters, **report}.items():
         print(f"fit {name}: {value:.6g}")
@@ -90,8 +105,8 @@ def model_bench(work):
     print(f"g1c_bench = {g1c_bench:.6g}")
     print(f"g1c_ratio = {report['g1c_clocked'] / g1c_bench:.5f}")
 
-    # the loop as fitted, then without noise at the fitted g1c and at g1c = 0
-    quiet = {**parameters, "noise1": 0.0, "noise2": 0.0}
+    # the loop as fitted over the noise seeds, then without noise at the fitted g1c and at g1c = 0
+    quiet = {**parameters, "noise1": 0.0, "noise2": 0.0, "flicker1": 0.0, "flicker2": 0.0}
     variants = {"loop": parameters, "quiet": quiet, "quiet_no_g1": {**quiet, "g1c": 0.0}}
     records = {}
     for name, values in variants.items():
@@ -100,6 +115,7 @@ def model_bench(work):
         run(binary, ["--amplitude", str(AMPLITUDE), "--bin", str(TONE_BIN), "--points", str(POINTS),
                      "--warmup", str(WARMUP), "--bits", str(bits), "--x1", str(work / name / "x1.txt")])
         records[name] = spectrum.read_record(bits)
+    seeded = seeded_records(work / "loop" / "obj" / "felspar_mod_tb", work / "loop")
 
     # quiet records with the small input offsets, for the g1 gain
     tone = AMPLITUDE * np.sin(2 * np.pi * TONE_BIN * np.arange(WARMUP + POINTS) / POINTS)
@@ -128,7 +144,10 @@ def model_bench(work):
     print(f"model peak |x1|: {np.max(np.abs(x1)):.4f} V")
     quiet_sndr = spectrum.sndr_db(records["quiet"], TONE_BIN)
     print(f"model sndr without noise: {quiet_sndr:.2f} dB")
-    sndr = spectrum.sndr_db(records["loop"], TONE_BIN)
+    by_seed = [spectrum.sndr_db(values, TONE_BIN) for values in seeded]
+    print("model sndr by seed: " + ", ".join(f"{seed} {figure:.2f}" for seed, figure in zip(SEEDS, by_seed)))
+    worst = int(np.argmin(by_seed))
+    sndr = spectrum.mean_sndr_db(seeded, TONE_BIN)
     with_g1 = spectrum.mean_inband_noise(offset_records["quiet"], TONE_BIN)
     without_g1 = spectrum.mean_inband_noise(offset_records["quiet_no_g1"], TONE_BIN)
     if with_g1 <= 0 or without_g1 <= 0:
@@ -136,7 +155,45 @@ def model_bench(work):
     single = spectrum.inband_noise(records["quiet_no_g1"], TONE_BIN) / spectrum.inband_noise(records["quiet"], TONE_BIN)
     print(f"model g1 gain of the single records without offset: {10 * math.log10(single):.3f} dB")
     print(f"sndr_db = {sndr:.3f}")
+    print(f"sndr_worst_seed_db = {by_seed[worst]:.3f}")
+    print(f"sndr_worst_seed = {SEEDS[worst]}")
+    print(f"ota1_inband_noise_uv2 = {report['ota1_inband_input_noise_v2_estimate'] * 1e12:.3f}")
+    print(f"sample_k3_abs = {abs(parameters['sample_k3']):.4g}")
     print(f"g1_gain_db = {10 * math.log10(without_g1 / with_g1):.3f}")
+
+
+def budget_bench(work):
+    """Mean SNDR of the ideal loop, of the fitted loop, and of the fitted loop with each of its terms
+    removed in turn, for the table of where the margin goes."""
+    mode = spice.mode_from_environment()
+    parameters, report = fit.fit(mode, work / "fit")
+    print_parameters(parameters, report)
+
+    ktc1, white1 = report["ktc1_x1_v2"], report["ota1_white_x1_v2_estimate"]
+    variants = {
+        "ideal": {},
+        "fitted": parameters,
+        "no_ktc1": {**parameters, "noise1": math.sqrt(white1)},
+        "no_ota1_white": {**parameters, "noise1": math.sqrt(ktc1)},
+        "no_ota1_flicker": {**parameters, "flicker1": 0.0},
+        "no_int2_noise": {**parameters, "noise2": 0.0, "flicker2": 0.0},
+        "no_sampled_nonlinearity": {**parameters, "sample_k2": 0.0, "sample_k3": 0.0},
+        "no_finite_gain": {**parameters, **{f"inv_gain1_{k}": 0.0 for k in (0, 2, 4, 6, 8)}, "inv_gain2": 0.0},
+        "no_settling": {**parameters, "tau1": 0.0},
+        "no_offsets": {**parameters, "offset1": 0.0, "offset2": 0.0, "offset_comp": 0.0},
+    }
+    figures = {}
+    for name, values in variants.items():
+        binary = build(work / name, values)
+        records = seeded_records(binary, work / name)
+        figures[name] = spectrum.mean_sndr_db(records, TONE_BIN)
+        worst = min(spectrum.sndr_db(values, TONE_BIN) for values in records)
+        print(f"budget {name}: mean sndr {figures[name]:.3f} dB, worst seed {worst:.3f} dB")
+    for name, figure in figures.items():
+        if name not in ("ideal", "fitted"):
+            print(f"{name}_cost_db = {figure - figures['fitted']:.3f}")
+    print(f"ideal_sndr_db = {figures['ideal']:.3f}")
+    print(f"fitted_sndr_db = {figures['fitted']:.3f}")
 
 
 def agreement_bench(work):
@@ -184,12 +241,13 @@ def agreement_bench(work):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=["model", "agreement"])
+    parser.add_argument("bench", choices=["model", "agreement", "budget"])
     args = parser.parse_args(argv)
     try:
         env = spice.environment()
         work = Path(env["SIGNOFF_DIR"]) / args.bench
-        (model_bench if args.bench == "model" else agreement_bench)(work)
+        benches = {"model": model_bench, "agreement": agreement_bench, "budget": budget_bench}
+        benches[args.bench](work)
     except (BenchError, fit.FitError, spice.SimulationError, OSError, ValueError) as error:
         print(f"{args.bench}: {error}", file=sys.stderr)
         return 1

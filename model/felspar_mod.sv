@@ -40,14 +40,17 @@ module felspar_mod #(
   // comparator
   parameter real offset_comp = 0.0,
 
-  // noise a clock, V rms at each integrator output
+  // white noise a clock, V rms at each integrator output
   parameter real noise1 = 0.0,
   parameter real noise2 = 0.0,
 
-  parameter int seed = 1
+  // flicker of each OTA at its input, square root of k in k/f (V^2/Hz)
+  parameter real flicker1 = 0.0,
+  parameter real flicker2 = 0.0
 ) (
   input  logic clk,
   input  logic rst,
+  input  int unsigned seed,
   input  real  u,
   output logic dout,
   output real  x1,
@@ -92,8 +95,9 @@ module felspar_mod #(
     return final_value > start ? final_value - residue : final_value + residue;
   endfunction
 
-  // seeded gaussian source, xorshift64* and box-muller
-  longint unsigned state = 64'h9E3779B97F4A7C15 ^ longint'(seed);
+  // seeded gaussian source, xorshift64* and box-muller, seeded at reset
+  localparam longint unsigned SEED_MIX = 64'h9E3779B97F4A7C15;
+  longint unsigned state;
 
   function automatic real uniform_draw();
     state = state ^ (state >> 12);
@@ -109,26 +113,67 @@ module felspar_mod #(
     return r * $cos(angle);
   endfunction
 
+  // 1/f sequences as sums of first-order lowpass processes with their poles an octave apart, from
+  // fs/8 down below the record's first bin. A variance of ln 2 each gives a one-sided density within
+  // 2.5% of 1/f over the noise bins, f in cycles a clock, so the sequence is flicker times it
+  localparam int POLES = 18;
+  localparam real POLE_VARIANCE = 0.6931471805599453;
+  real pole_gain[POLES];
+  real pole_drive[POLES];
+  real flicker_state[2][POLES];
+
   initial begin
     x1 = 0.0;
     x2 = 0.0;
     dout = 1'b0;
+    state = SEED_MIX;
+    for (int k = 0; k < POLES; k++) begin
+      pole_gain[k] = $exp(-6.283185307179586 * 0.125 / real'(1 << k));
+      pole_drive[k] = $sqrt(POLE_VARIANCE * (1.0 - pole_gain[k] * pole_gain[k]));
+      flicker_state[0][k] = 0.0;
+      flicker_state[1][k] = 0.0;
+    end
   end
+
+  // each pole starts from its stationary spread, so the record carries no start-up drift
+  function automatic void restart(input int unsigned seed_value);
+    state = SEED_MIX ^ longint'(seed_value);
+    for (int k = 0; k < POLES; k++) begin
+      flicker_state[0][k] = $sqrt(POLE_VARIANCE) * gaussian_draw();
+      flicker_state[1][k] = $sqrt(POLE_VARIANCE) * gaussian_draw();
+    end
+  endfunction
+
+  // sum of the poles, then one step of each
+  function automatic real flicker_step(input bit ota);
+    real sum;
+    sum = 0.0;
+    for (int k = 0; k < POLES; k++) begin
+      sum += flicker_state[ota][k];
+      flicker_state[ota][k] = pole_gain[k] * flicker_state[ota][k] + pole_drive[k] * gaussian_draw();
+    end
+    return sum;
+  endfunction
 
   always @(posedge clk) begin
     if (rst) begin
       x1 <= 0.0;
       x2 <= 0.0;
       dout <= 1'b0;
+      restart(seed);
     end else begin : update
-      real v, u_sampled, x1_next, x2_next, rhs1, rhs2;
+      real v, u_sampled, x1_next, x2_next, rhs1, rhs2, slow1, slow2;
 
       // phi1: comparator decides, cs1 samples u, cs2 samples x1, the t network samples x2
       v = (x2 + offset_comp >= 0.0) ? 1.0 : -1.0;
       u_sampled = sample_gain * u + sample_k2 * u * u + sample_k3 * u * u * u;
 
+      // flicker acts as a slowly moving offset at each OTA input
+      slow1 = flicker1 * flicker_step(1'b0);
+      slow2 = flicker2 * flicker_step(1'b1);
+
       // phi2: charge into ci1 against the first OTA's summing-node error
-      rhs1 = x1 + b1 * u_sampled - a1 * v - g1c * x2 + (1.0 + cp1 / ci1) * error1(x1);
+      rhs1 = x1 + b1 * u_sampled - a1 * v - g1c * x2 + (1.0 + cp1 / ci1) * error1(x1) - (cs1 + cg1) / ci1 * slow1;
       x1_next = rhs1;
       for (int k = 0; k < 6; k++)
         x1_next = rhs1 - (1.0 + (cp1 + cs1 + cg1) / ci1) * error1(x1_next);
@@ -136,7 +181,7 @@ module felspar_mod #(
       x1_next = clip(settled(x1, x1_next), clip1);
 
       // phi2: second integrator
-      rhs2 = x2 + c1 * x1 - a2 * v + (1.0 + cp2 / ci2) * error2(x2);
+      rhs2 = x2 + c1 * x1 - a2 * v + (1.0 + cp2 / ci2) * error2(x2) - (cs2 + cd2) / ci2 * slow2;
       x2_next = rhs2;
       for (int k = 0; k < 6; k++)
         x2_next = rhs2 - (1.0 + (cp2 + cs2 + cd2) / ci2) * error2(x2_next);

@@ -38,6 +38,7 @@ int main(int argc, char** argv) {
     long points = 65536;
     long warmup = 1024;
     long reset_clocks = 1;
+    long seed = 1;
     const char* input_path = nullptr;
     const char* bits_path = nullptr;
     const char* x1_path = nullptr;
@@ -50,6 +51,7 @@ int main(int argc, char** argv) {
         else if (!std::strcmp(option, "--points")) points = std::lround(number(value_of(i, argc, argv)));
         else if (!std::strcmp(option, "--warmup")) warmup = std::lround(number(value_of(i, argc, argv)));
         else if (!std::strcmp(option, "--reset")) reset_clocks = std::lround(number(value_of(i, argc, argv)));
+        else if (!std::strcmp(option, "--seed")) seed = std::lround(number(value_of(i, argc, argv)));
         else if (!std::strcmp(option, "--dc")) { dc = number(value_of(i, argc, argv)); use_dc = true; }
         else if (!std::strcmp(option, "--input")) input_path = value_of(i, argc, argv);
         else if (!std::strcmp(option, "--bits")) bits_path = value_of(i, argc, argv);
@@ -58,6 +60,7 @@ int main(int argc, char** argv) {
         else fail(std::string("unknown option ") + option);
     }
     if (points < 1 || warmup < 0 || reset_clocks < 1) fail("points, warmup and reset out of range");
+    if (seed < 0 || seed > 0xffffffffL) fail("seed out of range");
 
     std::FILE* input = nullptr;
     if (input_path && !(input = std::fopen(input_path, "r"))) fail(std::string("cannot read ") + input_path);
@@ -80,6 +83,7 @@ int main(int argc, char** argv) {
 
     model->clk = 0;
     model->rst = 1;
+    model->seed = static_cast<uint32_t>(seed);
     model->u = 0.0;
     model->eval();
     for (long n = 0; n < reset_clocks; n++) clock();

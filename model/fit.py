@@ -343,27 +343,46 @@ def g1c_drift(mode, folder):
 
 # noise
 
-def ota_noise(path, band, tau):
-    """Input-referred variance a clock, an estimate: flicker in band times the OSR, and the white floor
-    over the noise bandwidth 1/(4 tau) of the settling OTA."""
+# the SNDR's noise bins of a record of POINTS clocks
+FIRST_NOISE_BIN = 5
+LAST_NOISE_BIN = POINTS // (2 * OSR)
+
+
+def band_integral(frequency, power, low, high):
+    """Integral of a power density from low to high, log-log interpolated between the points."""
+    if low < frequency[0] or high > frequency[-1]:
+        raise FitError(f"noise spectrum from {frequency[0]:.4g} to {frequency[-1]:.4g} Hz does not cover "
+                       f"{low:.4g} to {high:.4g} Hz")
+    grid = np.geomspace(low, high, 4000)
+    floor = np.finfo(float).tiny
+    values = np.exp(np.interp(np.log(grid), np.log(frequency), np.log(np.maximum(power, floor))))
+    return float(np.trapezoid(values, grid))
+
+
+def ota_noise(path, period, tau):
+    """Input-referred noise over the SNDR's noise bins, an estimate from .noise: the white floor above
+    the band, the flicker excess over it as k/f with the same in-band power, and the white floor as
+    a variance a clock over the noise bandwidth 1/(4 tau) of the settling OTA."""
     data = np.loadtxt(path, skiprows=1, ndmin=2)
     if data.shape[0] < 10 or data.shape[1] != 2 or not np.all(np.isfinite(data)) or np.any(data[:, 1] <= 0):
         raise FitError(f"{path}: no usable noise spectrum")
     frequency, density = data[:, 0], data[:, 1]
-    white = float(np.min(density[frequency >= band]))
-    inband = frequency <= band
-    excess = np.clip(density[inband] ** 2 - white ** 2, 0, None)
-    return {"white": white, "inband": float(np.trapezoid(density[inband] ** 2, frequency[inband])),
-            "flicker_per_clock": float(np.trapezoid(excess, frequency[inband])) * OSR,
-            "white_per_clock": white ** 2 / (4 * tau)}
+    low = FIRST_NOISE_BIN / (period * POINTS)
+    band = LAST_NOISE_BIN / (period * POINTS)
+    above = frequency >= band
+    if not above.any():
+        raise FitError(f"{path}: no point above the band edge of {band:.4g} Hz")
+    white = float(np.min(density[above]))
+    inband = band_integral(frequency, density ** 2, low, band)
+    excess = band_integral(frequency, np.clip(density ** 2 - white ** 2, 0, None), low, band)
+    return {"white": white, "inband": inband, "flicker_inband": excess,
+            "flicker_k": excess / math.log(band / low), "white_per_clock": white ** 2 / (4 * tau)}
 
 
-def output_noise(noise, sampling, parasitic, integrating):
-    """Variance a clock at an integrator output. Slow noise at the summing node is held on the parasitic
-    capacitance from one clock to the next and only the sampling capacitance passes it on, while white
-    noise goes through both charges."""
-    return ((sampling / integrating) ** 2 * noise["flicker_per_clock"]
-            + ((sampling + parasitic) ** 2 + parasitic ** 2) / integrating ** 2 * noise["white_per_clock"])
+def white_output_noise(noise, sampling, parasitic, integrating):
+    """White noise a clock at an integrator output. It goes through both the sampling and the
+    parasitic charge, while the model moves the slow noise through the sampling charge alone."""
+    return ((sampling + parasitic) ** 2 + parasitic ** 2) / integrating ** 2 * noise["white_per_clock"]
 
 
 def fit(mode, folder):
@@ -372,7 +391,6 @@ def fit(mode, folder):
     kelvin = float(env["SIGNOFF_TEMP"]) + 273.15
     folder = Path(folder)
     period = clock_period(mode)
-    band = 1 / (2 * period * OSR)
 
     # otas, capacitor units and comparator
     rest, inputs, targets, curves, transconductance = fit_otas(folder, mode)
@@ -403,18 +421,18 @@ def fit(mode, folder):
     offset1 = -clocked["charge_offset"] * ci1 / (cs1 + g1c * ci1)
 
     # noise a clock at each integrator output
-    noise_ota1 = ota_noise(folder / "ota1_noise.dat", band, clocked["tau"])
+    noise_ota1 = ota_noise(folder / "ota1_noise.dat", period, clocked["tau"])
     # second OTA's time constant in phase 2, 0.1 pF of comparator and t network on its output
     feedback2 = ci2 / (cs2 + cd2 + cp2 + ci2)
     load2 = 0.1e-12 + (cs2 + cd2 + cp2) * feedback2
     tau2 = load2 / (feedback2 * transconductance["ota2"])
-    noise_ota2 = ota_noise(folder / "ota2_noise.dat", band, tau2)
+    noise_ota2 = ota_noise(folder / "ota2_noise.dat", period, tau2)
 
     # kt/c of each sampling capacitor in both phases, differential
     ktc1 = 4 * BOLTZMANN * kelvin * (cs1 + g1c * ci1) / ci1 ** 2
-    ota1_x1 = output_noise(noise_ota1, cs1 + g1c * ci1, cp1, ci1)
+    ota1_x1 = white_output_noise(noise_ota1, cs1 + g1c * ci1, cp1, ci1)
     ktc2 = 4 * BOLTZMANN * kelvin * (cs2 + cd2) / ci2 ** 2
-    ota2_x2 = output_noise(noise_ota2, cs2 + cd2, cp2, ci2)
+    ota2_x2 = white_output_noise(noise_ota2, cs2 + cd2, cp2, ci2)
 
     coefficients1 = ota1["coefficients"]
     parameters = {
@@ -430,6 +448,7 @@ def fit(mode, folder):
         "clip2": ota2["clip"], "offset2": ota2["offset"],
         "offset_comp": -comparator_threshold,
         "noise1": math.sqrt(ktc1 + ota1_x1), "noise2": math.sqrt(ktc2 + ota2_x2),
+        "flicker1": math.sqrt(noise_ota1["flicker_k"]), "flicker2": math.sqrt(noise_ota2["flicker_k"]),
     }
     report = {
         "cs1_over_ci1": cs1 / ci1, "g1c_clocked": g1c_measured, "a1_clocked": clocked["a1"],
@@ -440,10 +459,13 @@ def fit(mode, folder):
         "ota1_systematic_offset_v": ota1["offset"],
         "ota2_gain_rest_db": 20 * math.log10(ota2["gain_rest"]), "ota2_gain_swing_db": 20 * math.log10(ota2["gain_swing"]),
         "cs2": cs2, "cd2": cd2,
-        "ktc1_x1_v2": ktc1, "ota1_x1_v2_estimate": ota1_x1,
+        "ktc1_x1_v2": ktc1, "ota1_white_x1_v2_estimate": ota1_x1,
+        "ktc2_x2_v2": ktc2, "ota2_white_x2_v2_estimate": ota2_x2,
         "ota1_inband_input_noise_v2_estimate": noise_ota1["inband"],
+        "ota1_inband_flicker_v2_estimate": noise_ota1["flicker_inband"],
         "ota1_white_input_noise_v_per_rthz_estimate": noise_ota1["white"],
         "ota2_inband_input_noise_v2_estimate": noise_ota2["inband"],
+        "ota2_inband_flicker_v2_estimate": noise_ota2["flicker_inband"],
         "tau2_estimate": tau2,
     }
     return parameters, report

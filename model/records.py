@@ -67,11 +67,16 @@ def write_csv(path, header, rows):
         writer.writerows(rows)
 
 
-def tone_record(binary, folder, amplitude, tone_bin):
-    path = folder / "bits.txt"
-    bench.run(binary, ["--amplitude", repr(amplitude), "--bin", str(tone_bin), "--points", str(POINTS),
-                       "--warmup", str(WARMUP), "--bits", str(path)])
-    return spectrum.read_record(path)
+def tone_records(binary, folder, amplitude, tone_bin):
+    """The tone once for each of the model bench's noise seeds."""
+    return bench.seeded_records(binary, folder, amplitude=amplitude, tone_bin=tone_bin)
+
+
+def seed_figures(records, tone_bin):
+    """Mean SNDR over the seeds, and the worst seed's SNDR with its seed."""
+    by_seed = [spectrum.sndr_db(values, tone_bin) for values in records]
+    worst = int(np.argmin(by_seed))
+    return spectrum.mean_sndr_db(records, tone_bin), by_seed[worst], list(bench.SEEDS)[worst]
 
 
 def spectrum_rows(values, rate):
@@ -106,16 +111,18 @@ def amplitude_records(work):
     rows, levels, sndr = [], [], []
     for level in LEVELS_DBFS:
         amplitude = amplitude_of(level)
-        values = tone_record(binary, work / "model", amplitude, TONE_BIN)
-        figure = spectrum.sndr_db(values, TONE_BIN)
-        print(f"{20 * math.log10(amplitude):7.2f} dBFS: sndr {figure:7.2f} dB")
+        records = tone_records(binary, work / "model", amplitude, TONE_BIN)
+        figure, worst, seed = seed_figures(records, TONE_BIN)
+        print(f"{20 * math.log10(amplitude):7.2f} dBFS: sndr {figure:7.2f} dB, worst seed {worst:7.2f} dB (seed {seed})")
         levels.append(20 * math.log10(amplitude))
         sndr.append(figure)
-        rows.append([corner, mode, f"{levels[-1]:.2f}", repr(amplitude), f"{figure:.3f}"])
+        rows.append([corner, mode, f"{levels[-1]:.2f}", repr(amplitude), f"{figure:.3f}", f"{worst:.3f}", seed])
         if amplitude == HALF_SCALE:
+            # the plotted spectrum is the first seed's record
             write_csv(work.parent / "spectrum.csv", ["corner", "mode", "bin", "frequency_hz", "level_dbfs"],
-                      [[corner, mode] + row for row in spectrum_rows(values, clock_rate(mode))])
-    write_csv(work.parent / "amplitude.csv", ["corner", "mode", "level_dbfs", "amplitude", "sndr_db"], rows)
+                      [[corner, mode] + row for row in spectrum_rows(records[0], clock_rate(mode))])
+    write_csv(work.parent / "amplitude.csv",
+              ["corner", "mode", "level_dbfs", "amplitude", "sndr_db", "worst_seed_sndr_db", "worst_seed"], rows)
 
     peak = int(np.argmax(sndr))
     print(f"peak at {levels[peak]:.2f} dBFS")
@@ -123,20 +130,22 @@ def amplitude_records(work):
     print(f"dynamic_range_db = {-zero_crossing(levels, sndr):.3f}")
 
 
-def tone_records(work):
+def tone_sweep(work):
     mode = spice.mode_from_environment()
     corner = spice.environment()["SIGNOFF_CORNER"]
     _, binary = fitted_model(work, mode)
 
     rows, figures = [], []
     for tone_bin in TONE_BINS:
-        figure = spectrum.sndr_db(tone_record(binary, work / "model", HALF_SCALE, tone_bin), tone_bin)
+        figure, worst, seed = seed_figures(tone_records(binary, work / "model", HALF_SCALE, tone_bin), tone_bin)
         frequency = tone_bin * clock_rate(mode) / POINTS
-        rows.append([corner, mode, tone_bin, f"{frequency:.1f}", f"{figure:.3f}"])
+        rows.append([corner, mode, tone_bin, f"{frequency:.1f}", f"{figure:.3f}", f"{worst:.3f}", seed])
         figures.append(figure)
         note = ", under the 72 dB limit" if figure < 72 else ""
-        print(f"bin {tone_bin} ({frequency / 1e3:.2f} kHz): sndr {figure:.2f} dB{note}")
-    write_csv(work.parent / "tones.csv", ["corner", "mode", "bin", "frequency_hz", "sndr_db"], rows)
+        print(f"bin {tone_bin} ({frequency / 1e3:.2f} kHz): sndr {figure:.2f} dB, worst seed {worst:.2f} dB "
+              f"(seed {seed}){note}")
+    write_csv(work.parent / "tones.csv",
+              ["corner", "mode", "bin", "frequency_hz", "sndr_db", "worst_seed_sndr_db", "worst_seed"], rows)
 
     for tone_bin, figure in zip(TONE_BINS, figures):
         print(f"sndr_bin{tone_bin}_db = {figure:.3f}")
@@ -186,7 +195,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("record", choices=["amplitude", "tones", "recovery"])
     args = parser.parse_args(argv)
-    records = {"amplitude": amplitude_records, "tones": tone_records, "recovery": recovery_record}
+    records = {"amplitude": amplitude_records, "tones": tone_sweep, "recovery": recovery_record}
     try:
         work = Path(spice.environment()["SIGNOFF_DIR"]) / args.record
         work.mkdir(parents=True, exist_ok=True)

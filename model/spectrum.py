@@ -74,6 +74,15 @@ def sndr_db(values, tone_bin=103, osr=64):
     return float(10 * np.log10(signal / noise))
 
 
+def mean_sndr_db(records, tone_bin=103, osr=64):
+    """SNDR of the mean signal and mean noise power of several records of one loop."""
+    if len(records) == 0:
+        raise ValueError("no records to average")
+    powers = np.array([band_powers(values, tone_bin, osr) for values in records])
+    signal, noise = powers.mean(axis=0)
+    return float(10 * np.log10(signal / noise))
+
+
 def inband_noise(values, tone_bin=103, osr=64):
     return float(band_powers(values, tone_bin, osr)[1])
 

@@ -206,3 +206,18 @@ def test_mean_inband_noise_averages_powers():
 def test_mean_inband_noise_needs_a_record():
     with pytest.raises(ValueError):
         spectrum.mean_inband_noise([])
+
+
+def test_mean_sndr_takes_the_ratio_of_mean_powers():
+    # spurs of 1e-3 and 3e-3 give noise powers of 0.5e-6 and 4.5e-6, so the mean is 2.5e-6, not the
+    # power of the mean of the two records' SNDR in decibels
+    first = sine(0.5, TONE_BIN) + sine(1e-3, 300)
+    second = sine(0.5, TONE_BIN) + sine(3e-3, 300)
+    expected = db((0.5 ** 2 / 2) / ((1e-3 ** 2 + 3e-3 ** 2) / 4))
+    assert spectrum.mean_sndr_db([first, second]) == pytest.approx(expected, abs=1e-6)
+    assert spectrum.mean_sndr_db([second]) == pytest.approx(spectrum.sndr_db(second), abs=1e-9)
+
+
+def test_mean_sndr_needs_a_record():
+    with pytest.raises(ValueError):
+        spectrum.mean_sndr_db([])
