@@ -3,7 +3,7 @@ CONFIG := signoff/felspar_loop.toml
 INT1_CONFIG := signoff/felspar_int1.toml
 LAYOUT := build/layout/felspar_ota.gds build/layout/felspar_int1_sc.gds
 
-.PHONY: sim test deps layout plots tables cases crossings sinc3 flow records
+.PHONY: sim test deps layout plots tables cases crossings sinc3 flow records budget
 
 # loop_fast at the typical corner: ones density, supply current and integrator peaks
 sim: deps layout
@@ -43,9 +43,15 @@ flow:
 RECORDS_OUT ?= build/records
 records: deps layout
 	signoff sim sweeps/records.toml model_amplitude --corner tt --at mode=1,0 -j 2 --out $(RECORDS_OUT)/amplitude
-	signoff sim sweeps/records.toml model_tones --corner tt,ss_cold,ff_hot --at mode=1,0 -j 2 --out $(RECORDS_OUT)/tones
+	signoff sim sweeps/records.toml model_tones --corner tt,ss_cold,ff_hot,ff_hot_low --at mode=1,0 -j 2 --out $(RECORDS_OUT)/tones
 	signoff sim sweeps/records.toml model_recovery --corner tt -j 1 --out $(RECORDS_OUT)/recovery
 	signoff sim sweeps/records.toml recovery --corner tt -j 1 --out $(RECORDS_OUT)/recovery_transistors
+
+# where the SNDR's margin goes, at the worst corner and mode, outside CI
+BUDGET_CORNER ?= ff_hot_low
+BUDGET_MODE ?= 0
+budget: deps layout
+	signoff sim sweeps/records.toml model_budget --corner $(BUDGET_CORNER) --at mode=$(BUDGET_MODE) -j 1 --out $(RECORDS_OUT)/budget
 
 # the datasheets' pictures: the drawn first integrator, and the curves of `make records`
 plots: layout
