@@ -195,6 +195,19 @@ def budget_bench(work):
     print(f"ideal_sndr_db = {figures['ideal']:.3f}")
     print(f"fitted_sndr_db = {figures['fitted']:.3f}")
 
+    # the noise terms in closed form: input-referred power over the noise bins, and the decibels
+    # that each would cost alone against the ideal loop's quantization noise
+    fraction = (fit.LAST_NOISE_BIN - fit.FIRST_NOISE_BIN + 1) / (POINTS / 2)
+    b1 = parameters["b1"]
+    slow_gain = (parameters["cs1"] + parameters["g1c"] * parameters["ci1"]) / (parameters["ci1"] * b1)
+    quantization = AMPLITUDE ** 2 / 2 / 10 ** (figures["ideal"] / 10)
+    powers = {"ktc1": ktc1 / b1 ** 2 * fraction, "ota1_white": white1 / b1 ** 2 * fraction,
+              "ota1_flicker": report["ota1_inband_flicker_v2_estimate"] * slow_gain ** 2}
+    print(f"ideal loop's quantization noise {quantization:.4g} V2 over the noise bins")
+    for name, power in powers.items():
+        print(f"{name}: {power:.4g} V2 input-referred over the noise bins, "
+              f"{10 * math.log10(1 + power / quantization):.3f} dB against the quantization noise alone")
+
 
 def agreement_bench(work):
     mode = 1
