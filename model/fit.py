@@ -207,8 +207,8 @@ def run_clocked(folder, mode, vdd):
     spice.run_deck("int1_clocked.sp", folder, {"mode": mode, "tclk": period, "resets": RESETS, "clocks": clocks},
                    sources)
     return spice.read_wrdata(folder / "int1_clocked.dat",
-                             ["x1p", "x1n", "x2p", "x2n", "inp", "inn", "d", "p1", "p2", "csbot_p", "csbot_n",
-                              "sump", "sumn"])
+                             ["x1p", "x1n", "x2p", "x2n", "inp", "inn", "d", "p1", "p2", "p1d", "csbot_p", "csbot_n",
+                              "cstop_p", "cstop_n", "sump", "sumn"])
 
 
 def fit_clocked(record, period, vdd):
@@ -247,19 +247,24 @@ def fit_clocked(record, period, vdd):
         raise FitError(f"clocked run: {residual * 1e6:.0f} uV a clock unexplained, above "
                        f"{RESIDUAL_LIMIT * 1e6:.0f} uV, so its g1c of {g1c:.4g} and the offset are not trusted")
 
-    # sampled input against level: cs1's bottom plates as the top plates open at the end of phase 1.
-    # The loop's steps would give it too, but the bench reference's droop (2 pC a clock into 10 Ohm
-    # and 100 nF) leaves some 20 uV of memory in them, which hides a second-order term
-    p1 = record["p1"]
-    falling = np.flatnonzero((p1[:-1] > vdd / 2) & (p1[1:] <= vdd / 2))
-    fall_times = time[falling] + (vdd / 2 - p1[falling]) / (p1[falling + 1] - p1[falling]) * (
+    # sampled input against level: the voltage across cs1 after its top plates open, read as the delayed
+    # phase 1 starts to fall. The loop's steps would give it too, but the bench reference's droop (2 pC a
+    # clock into 10 Ohm and 100 nF) leaves some 20 uV of memory in them, which hides a second-order term.
+    # The bottom plates alone must not be read at the edge of phase 1: both plates carry a transient of
+    # about 1 mV there, driven through cs1 and the input gates by the top-plate switches' charge, which
+    # gave a false third-order term near 1e-3
+    p1d = record["p1d"]
+    falling = np.flatnonzero((p1d[:-1] > 0.9 * vdd) & (p1d[1:] <= 0.9 * vdd))
+    fall_times = time[falling] + (0.9 * vdd - p1d[falling]) / (p1d[falling + 1] - p1d[falling]) * (
         time[falling + 1] - time[falling])
-    plates = record["csbot_p"] - record["csbot_n"]
+    plates = (record["csbot_p"] - record["csbot_n"]) - (record["cstop_p"] - record["cstop_n"])
     sampled_input, level_of = [], []
     for k in clocks:
         near = fall_times[(fall_times > k * period) & (fall_times < (k + 1) * period)]
         if near.size != 1:
-            raise FitError(f"clocked run: {near.size} falling edges of phase 1 in clock {k}")
+            raise FitError(f"clocked run: {near.size} falling edges of delayed phase 1 in clock {k}")
+        if np.interp(near[0], time, record["p1"]) > 0.1 * vdd:
+            raise FitError(f"clocked run: the top plates are still closed as the input gates open in clock {k}")
         sampled_input.append(float(np.interp(near[0], time, plates)) / VREF)
         level_of.append(INPUT_LEVELS[k - RESETS])
     level_of = np.array(level_of)

@@ -57,11 +57,11 @@ xib2 ib2 ib2 vdda vdda sky130_fd_pr__pfet_01v8_lvt w=3.2 l=1 ad=0.928 as=0.928 p
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(x1p) v(x1n) v(x2p) v(x2n) v(inp) v(inn) v(d) v(p1) v(p2) v(xint1.xsc.csbot_p) v(xint1.xsc.csbot_n) v(xint1.sump) v(xint1.sumn)
+save v(x1p) v(x1n) v(x2p) v(x2n) v(inp) v(inn) v(d) v(p1) v(p2) v(p1d) v(xint1.xsc.csbot_p) v(xint1.xsc.csbot_n) v(xint1.xsc.cstop_p) v(xint1.xsc.cstop_n) v(xint1.sump) v(xint1.sumn)
 let t_stop = (clocksv + 0.5)*tclkv
 let t_step = tclkv/100
 tran $&t_step $&t_stop
-wrdata int1_clocked.dat v(x1p) v(x1n) v(x2p) v(x2n) v(inp) v(inn) v(d) v(p1) v(p2) v(xint1.xsc.csbot_p) v(xint1.xsc.csbot_n) v(xint1.sump) v(xint1.sumn)
+wrdata int1_clocked.dat v(x1p) v(x1n) v(x2p) v(x2n) v(inp) v(inn) v(d) v(p1) v(p2) v(p1d) v(xint1.xsc.csbot_p) v(xint1.xsc.csbot_n) v(xint1.xsc.cstop_p) v(xint1.xsc.cstop_n) v(xint1.sump) v(xint1.sumn)
 .endc
 
 .end
