@@ -122,10 +122,14 @@ module felspar_mod #(
   real pole_drive[POLES];
   real flicker_state[2][POLES];
 
+  // the comparator's latch holds d low through reset, so the first clock after it feeds back -1
+  logic released;
+
   initial begin
     x1 = 0.0;
     x2 = 0.0;
     dout = 1'b0;
+    released = 1'b0;
     state = SEED_MIX;
     for (int k = 0; k < POLES; k++) begin
       pole_gain[k] = $exp(-6.283185307179586 * 0.125 / real'(1 << k));
@@ -160,12 +164,13 @@ module felspar_mod #(
       x1 <= 0.0;
       x2 <= 0.0;
       dout <= 1'b0;
+      released <= 1'b0;
       restart(seed);
     end else begin : update
       real v, u_sampled, x1_next, x2_next, rhs1, rhs2, slow1, slow2;
 
       // phi1: comparator decides, cs1 samples u, cs2 samples x1, the t network samples x2
-      v = (x2 + offset_comp >= 0.0) ? 1.0 : -1.0;
+      v = !released ? -1.0 : ((x2 + offset_comp >= 0.0) ? 1.0 : -1.0);
       u_sampled = sample_gain * u + sample_k2 * u * u + sample_k3 * u * u * u;
 
       // flicker acts as a slowly moving offset at each OTA input
@@ -189,6 +194,7 @@ module felspar_mod #(
       x2_next = clip(x2_next, clip2);
 
       dout <= (v > 0.0);
+      released <= 1'b1;
       x1 <= x1_next;
       x2 <= x2_next;
     end
