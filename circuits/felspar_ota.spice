@@ -19,7 +19,7 @@ xmrt frep ib vdda vdda sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 p
 xmrs prep ib vdda vdda sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xmrcp cmref vcp prep vdda sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xmrcn cmref vcn frep vssa sky130_fd_pr__nfet_01v8 w=3.2 l=0.5 ad=0.928 as=0.928 pd=6.98 ps=6.98
-xmrn frep cmref vssa vssa sky130_fd_pr__nfet_01v8 w=8.4 l=2.5 ad=2.436 as=2.436 pd=17.38 ps=17.38
+xmrn frep cmref vssa vssa sky130_fd_pr__nfet_01v8 w=16.8 l=5 ad=4.872 as=4.872 pd=34.18 ps=34.18
 
 * tail, 320 uA fast
 * twice the first cut's current, because slewing after the wrong-way jump set the settling time
@@ -32,10 +32,11 @@ xinp foldn inp tail tail sky130_fd_pr__pfet_01v8_lvt w=200 l=1 nf=10 ad=29 as=34
 xinn foldp inn tail tail sky130_fd_pr__pfet_01v8_lvt w=200 l=1 nf=10 ad=29 as=34.8 pd=202.9 ps=243.5
 
 * fold sinks, 320 uA a side
-* gm/id about 7, 40 uA a finger, 336 um2 a device for offset and flicker
-* l of 2.5 rather than 7 keeps vdsat near 0.23 V at ff 85 C, for the swing at 1.62 V
-xsinkp foldp cmc vssa vssa sky130_fd_pr__nfet_01v8 w=134.4 l=2.5 nf=8 ad=19.49 as=24.36 pd=136.72 ps=170.9
-xsinkn foldn cmc vssa vssa sky130_fd_pr__nfet_01v8 w=134.4 l=2.5 nf=8 ad=19.49 as=24.36 pd=136.72 ps=170.9
+* gm/id about 8 fast and 14 slow, 20 uA a finger
+* w/l of 53.76 keeps vdsat near 0.23 V at ff 85 C, for the swing at 1.62 V
+* 1344 um2 a device, because their flicker set the in-band input noise at 2.5 um
+xsinkp foldp cmc vssa vssa sky130_fd_pr__nfet_01v8 w=268.8 l=5 nf=16 ad=38.98 as=43.85 pd=273.44 ps=307.62
+xsinkn foldn cmc vssa vssa sky130_fd_pr__nfet_01v8 w=268.8 l=5 nf=16 ad=38.98 as=43.85 pd=273.44 ps=307.62
 
 * nmos cascodes, 160 uA a side
 * gm/ID about 15, short for a high fold-node pole

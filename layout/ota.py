@@ -12,7 +12,7 @@ import mos
 SIZES = {
     "tail": ("pfet_01v8", 320, 2, 32),                  # xtail
     "pair": ("pfet_01v8_lvt", 200, 1, 10),              # xinp, xinn
-    "sink": ("nfet_01v8", 134.4, 2.5, 8),               # xsinkp, xsinkn
+    "sink": ("nfet_01v8", 268.8, 5, 16),                # xsinkp, xsinkn
     "cascode_n": ("nfet_01v8", 51.2, 0.5, 4),           # xcasnp, xcasnn
     "cascode_p": ("pfet_01v8_lvt", 192, 0.5, 4),        # xcaspp, xcaspn
     "source": ("pfet_01v8", 160, 2, 16),                # xsrcp, xsrcn
@@ -21,7 +21,7 @@ SIZES = {
     "bias_sink": ("nfet_01v8", 1.55, 5, 1),              # xmbnb, xmbpb
     "bias_diode": ("pfet_01v8_lvt", 3, 2, 1),           # xmbpd
     "replica_cascode": ("pfet_01v8_lvt", 12, 0.5, 1),   # xmrcp
-    "replica_sink": ("nfet_01v8", 8.4, 2.5, 1),         # xmrn
+    "replica_sink": ("nfet_01v8", 16.8, 5, 1),          # xmrn
     "switch_n": ("nfet_01v8_lvt", 0.84, 0.15, 1),       # xsa*, xsb* on p1, p2
     "switch_p": ("pfet_01v8_lvt", 0.84, 0.35, 1),       # xsa*, xsb* on p1b, p2b
 }
@@ -30,7 +30,8 @@ SIZES = {
 SENSE_UNITS = 2
 
 # rows that the sink fingers, and the source and tail fingers, are spread over
-SINK_ROWS = 1
+# four sink rows keep the fingers 16.8 um wide, because a 33.6 um finger put its middle over 15 um from a tap
+SINK_ROWS = 4
 SOURCE_ROWS = 2
 
 CMFB_CAP = 10.0
@@ -307,7 +308,7 @@ def build():
     # switch rows flush with the sink block, the bias diode and replica cascode just inside their well taps
     gap = 1.6
     x_edge = sinks[0].diff[2] - tops[1][0].width - gap - bottoms[1][0].width
-    # short sinks leave the rows narrower than the long bias sink beside the cascodes
+    # the sink rows are narrower than the long bias sink beside the cascodes
     x_edge = max(x_edge, -bs.bbox[0] + 4.1)
     bd = place(cell, diode, -x_edge + 0.8 + mos.TAP_WIDTH - diode.bbox[0], p_bottom)
     rc = place(cell, replica_cascode, x_edge - 0.8 - mos.TAP_WIDTH - replica_cascode.bbox[2], p_bottom)
@@ -691,7 +692,8 @@ def build():
     ports["vcmo"] = (kit.MET4, hline(cell, kit.MET4, vcmo_x[0], vcmo_x[1], y_vcmo, 0.4))
     cmref_x = [middle(switches[s]["n"][1].column[2])[0] for s in (-1, 1)]
     hline(cell, kit.MET4, cmref_x[0], cmref_x[1], y_cmref, 0.4)
-    vline(cell, kit.MET3, x_cmref, min(middle(rs.gate["cmref"][0])[1], y_cmref), cmref_top)
+    y_bar = middle(rs.gate["cmref"][0])[1]
+    vline(cell, kit.MET3, x_cmref, min(y_bar, y_cmref), max(y_bar, cmref_top))
     via(cell, x_cmref, y_cmref, "met3", "met4")
     band = rc.band["cmref"]
     x = middle(band)[0]
