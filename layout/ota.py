@@ -171,8 +171,10 @@ def build():
     sink_taps = []
     y = 0.0
     for index in range(SINK_ROWS):
+        # the fold bands swap on alternate rows, so that each fold node lies beside the cmc bar equally
+        folds = ["foldp", "foldn"] if index % 2 == 0 else ["foldn", "foldp"]
         row = interdigitated(kind, w, l, {"A": "foldp", "B": "foldn"}, order[index * per_row:(index + 1) * per_row],
-                             "vssa", "cmc", bands=["vssa", "foldp", "foldn"])
+                             "vssa", "cmc", bands=["vssa"] + folds)
         sinks.append(place_centred(cell, row, 0, y))
         # substrate tap after every row, since no n-diffusion may be 15 um from one
         y = sinks[-1].bbox[3] + SPACE
