@@ -12,7 +12,7 @@ import mos
 SIZES = {
     "tail": ("pfet_01v8", 320, 2, 32),                  # xtail
     "pair": ("pfet_01v8_lvt", 200, 1, 10),              # xinp, xinn
-    "sink": ("nfet_01v8", 134.4, 2.5, 8),               # xsinkp, xsinkn
+    "sink": ("nfet_01v8", 268.8, 5, 16),                # xsinkp, xsinkn
     "cascode_n": ("nfet_01v8", 51.2, 0.5, 4),           # xcasnp, xcasnn
     "cascode_p": ("pfet_01v8_lvt", 192, 0.5, 4),        # xcaspp, xcaspn
     "source": ("pfet_01v8", 160, 2, 16),                # xsrcp, xsrcn
@@ -21,7 +21,7 @@ SIZES = {
     "bias_sink": ("nfet_01v8", 1.55, 5, 1),              # xmbnb, xmbpb
     "bias_diode": ("pfet_01v8_lvt", 3, 2, 1),           # xmbpd
     "replica_cascode": ("pfet_01v8_lvt", 12, 0.5, 1),   # xmrcp
-    "replica_sink": ("nfet_01v8", 8.4, 2.5, 1),         # xmrn
+    "replica_sink": ("nfet_01v8", 16.8, 5, 1),          # xmrn
     "switch_n": ("nfet_01v8_lvt", 0.84, 0.15, 1),       # xsa*, xsb* on p1, p2
     "switch_p": ("pfet_01v8_lvt", 0.84, 0.35, 1),       # xsa*, xsb* on p1b, p2b
 }
@@ -30,10 +30,12 @@ SIZES = {
 SENSE_UNITS = 2
 
 # rows that the sink fingers, and the source and tail fingers, are spread over
-SINK_ROWS = 1
+# four sink rows keep the fingers 16.8 um wide, because a 33.6 um finger put its middle over 15 um from a tap
+SINK_ROWS = 4
 SOURCE_ROWS = 2
 
 CMFB_CAP = 10.0
+REFERENCE_CAP = 14.2
 SPACE = 0.4
 TRUNK = 0.5
 PAD = 0.5
@@ -170,8 +172,10 @@ def build():
     sink_taps = []
     y = 0.0
     for index in range(SINK_ROWS):
+        # the fold bands swap on alternate rows, so that each fold node lies beside the cmc bar equally
+        folds = ["foldp", "foldn"] if index % 2 == 0 else ["foldn", "foldp"]
         row = interdigitated(kind, w, l, {"A": "foldp", "B": "foldn"}, order[index * per_row:(index + 1) * per_row],
-                             "vssa", "cmc", bands=["vssa", "foldp", "foldn"])
+                             "vssa", "cmc", bands=["vssa"] + folds)
         sinks.append(place_centred(cell, row, 0, y))
         # substrate tap after every row, since no n-diffusion may be 15 um from one
         y = sinks[-1].bbox[3] + SPACE
@@ -307,7 +311,7 @@ def build():
     # switch rows flush with the sink block, the bias diode and replica cascode just inside their well taps
     gap = 1.6
     x_edge = sinks[0].diff[2] - tops[1][0].width - gap - bottoms[1][0].width
-    # short sinks leave the rows narrower than the long bias sink beside the cascodes
+    # the sink rows are narrower than the long bias sink beside the cascodes
     x_edge = max(x_edge, -bs.bbox[0] + 4.1)
     bd = place(cell, diode, -x_edge + 0.8 + mos.TAP_WIDTH - diode.bbox[0], p_bottom)
     rc = place(cell, replica_cascode, x_edge - 0.8 - mos.TAP_WIDTH - replica_cascode.bbox[2], p_bottom)
@@ -337,7 +341,7 @@ def build():
     # prep and frep run down the right edge, clear of the right capacitors and switch pads
     right_n = switches[1]["n"]
     x_cap_right = (middle(right_n[0].diff)[0] + middle(right_n[1].diff)[0]) / 2
-    lane_right = x_cap_right + CMFB_CAP / 2 + mim.FOREIGN_METAL3 + TRUNK / 2 + 0.1
+    lane_right = x_cap_right + REFERENCE_CAP / 2 + mim.FOREIGN_METAL3 + TRUNK / 2 + 0.1
     x_prep = max(-x_vcn, lane_right + TRUNK + SPACE, pad_boxes[1][2] + SPACE + TRUNK / 2)
     x_frep = max(source_rows[-1].width / 2 + 1.5, x_prep + TRUNK + SPACE)
 
@@ -565,7 +569,7 @@ def build():
     # cmfb switches: columns, gate bars to the phase buses
     caps = {}
     pads = {"p1": [], "p2": [], "p1b": [], "p2b": []}
-    cap_unit = mim.unit(CMFB_CAP, CMFB_CAP, name="felspar_ota_mim")
+    cap_unit = mim.unit(REFERENCE_CAP, REFERENCE_CAP, name="felspar_ota_mim")
     open_unit = mim.unit(CMFB_CAP, CMFB_CAP, plate=None, name="felspar_ota_mim_open")
     for side in (-1, 1):
         n_inner, n_outer = switches[side]["n"]
@@ -617,8 +621,8 @@ def build():
                  for k in range(SENSE_UNITS)]
         plate = rect(cell, kit.MET3, mos.grow(union(*[astuple(u.capm) for u in units]), 0.2))
         rect(cell, kit.MET4, union(*[astuple(u.top) for u in units]))
-        y_near = y_up[3] + PAD / 2 + mim.FOREIGN_METAL3 + 0.1 + CMFB_CAP / 2
-        y_far = y_near + CMFB_CAP + mim.UNIT_GAP + 0.1
+        y_near = y_up[3] + PAD / 2 + mim.FOREIGN_METAL3 + 0.1 + REFERENCE_CAP / 2
+        y_far = y_near + REFERENCE_CAP + mim.UNIT_GAP + 0.1
         near_cap = mim.place(cell, cap_unit, x_cap, y_near)
         far_cap = mim.place(cell, cap_unit, x_cap, y_far)
         caps[side] = (units, near_cap, far_cap)
@@ -674,6 +678,9 @@ def build():
     vcn_band = source_placed[0].band["vcn"]
     y_jog = caps[-1][2].capm.y1 + mim.FOREIGN_METAL3 + PAD / 2 + 0.1
     x_down = caps[-1][1].capm.x1 + mim.FOREIGN_METAL3 + TRUNK / 2 + 0.1
+    # the long bias sinks' vcn column may land within a via pitch of this one, so both share it
+    if abs(x_down - x_long) < PAD + 0.2:
+        x_down = max(x_down, x_long)
     via(cell, x_vcn, middle(vcn_band)[1], "met2", "met3")
     vline(cell, kit.MET3, x_vcn, y_jog, middle(vcn_band)[1])
     via(cell, x_vcn, y_jog, "met3", "met4")
@@ -691,7 +698,8 @@ def build():
     ports["vcmo"] = (kit.MET4, hline(cell, kit.MET4, vcmo_x[0], vcmo_x[1], y_vcmo, 0.4))
     cmref_x = [middle(switches[s]["n"][1].column[2])[0] for s in (-1, 1)]
     hline(cell, kit.MET4, cmref_x[0], cmref_x[1], y_cmref, 0.4)
-    vline(cell, kit.MET3, x_cmref, min(middle(rs.gate["cmref"][0])[1], y_cmref), cmref_top)
+    y_bar = middle(rs.gate["cmref"][0])[1]
+    vline(cell, kit.MET3, x_cmref, min(y_bar, y_cmref), max(y_bar, cmref_top))
     via(cell, x_cmref, y_cmref, "met3", "met4")
     band = rc.band["cmref"]
     x = middle(band)[0]
