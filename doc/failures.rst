@@ -227,6 +227,15 @@ These were faults of the decks, not of the circuits, and are kept because they c
 - At ff_hot the startup deck's first-integrator error of 0.51 mV was refused as a figure that seems to
   lack its unit's prefix. The bench lists both errors as printed as they are.
 
+- The g1c deck multiplied its measured g1c by a typed c1 of 0.75, so the g1 rows could not see an
+  error in Cs2 or Ci2 (review F5). The deck now holds two copies of the second array in phase 1 and
+  reads Cs2 from x1 to the top plates' VCM and Ci2 from x2 to the summing node, both sides, from the
+  currents of an AC run at 1 MHz. On the schematic at tt it reads c1 = 0.74998 (``signoff sim`` of the
+  g1c bench, 2026-12-24). In a mismatch sample the copies draw their own capacitors.
+- A BSIM warning file, bsim4v5.out, naming the gain deck's xdut, was committed at the project's root
+  (review F6). ngspice writes it into the folder that it runs in, and every deck, the fit's decks
+  and the gm/ID sweeps run in their own folders. It was left by a run outside signoff, was removed and
+  is ignored.
 - The loop decks included felspar_mod alone, so ngspice did not know felspar_int1; every parent is
   now included.
 - The gain deck's common-mode servo had the wrong sign, and at ff_hot its unclamped behavioural
@@ -299,3 +308,75 @@ The fit's residual at ff_hot came from the summing nodes, not the outputs (revie
   residual at ff_hot in fast mode was 31 µV, most of it on the largest (0.30 V) step, and a
   step |step| term in the regression, for a slewed step's extra shortfall, brought it to 17 µV with
   g1c moved by 0.2%. Every corner and mode now leaves 5 to 17 µV (CI run of 2026-12-24).
+
+The main figure passed by its noise seed (review F1).
+  The model bench judged one record with noise seed 1. At ff_hot_low in slow mode it gave 72.26 dB,
+  while seeds 1 to 8 on the same fitted parameters gave 72.00 to 73.34 dB. The harness now takes the
+  seed as an argument, so one Verilator build serves every seed, and the model's generator is seeded
+  at reset. model.sndr_db is the SNDR of the mean signal and mean noise power of seeds 1 to 8, the
+  bench prints the worst seed's SNDR beside it, and the row model_sndr_margin holds the mean at
+  72.5 dB. On the design before the sinks were lengthened the mean was 72.82 dB at ff_hot_low in
+  slow mode (seeds from 72.48 to 73.67 dB) and 73.04 to 73.09 dB at ss_cold (``signoff sim`` of the
+  model bench, 2026-12-24).
+
+The model weighted flicker as white noise (review F3).
+  The fit turned each OTA's in-band flicker into white noise a clock. At x1, where the first OTA's
+  slow noise enters like the input, that only spread it over the band, but it was integrated from the
+  record's first bin rather than bin 5. At x2 the loop shapes the second OTA's noise by (1 - z^-1), so
+  white noise of the same in-band power overstated a 1/f term about four times. Each OTA's flicker
+  now has its own seeded 1/f sequence in the model, the sum of 18 first-order lowpass processes with
+  their poles an octave apart, and enters as a slowly moving offset at its OTA's input. The fit takes
+  the flicker coefficient k of k/f from the .noise excess over the white floor, integrated over the
+  noise bins 5 to 512, so that the sequence carries the measured in-band power. tests/test_flicker.py
+  checks the fit's integral against the closed form of a known k/f spectrum (within 3%) and the
+  model's sequence against k ln(512/5) over three seeds (within 0.8 to 1.25).
+
+The sampled input's third-order term near 1e-3 was the fit's reading (review F4).
+  The clocked fit read the sampled input as the differential voltage of Cs1's bottom plates where p1
+  falls through half the supply. It gave k3 of -0.97e-3 at tt, -1.11e-3 at ff_hot and ff_hot_low and
+  +0.83e-3 at ss_cold in fast mode, and +0.88e-3 at ss_cold in slow mode (``signoff sim`` of the model
+  bench on commit 8c33ef4). As the top-plate switches open, their channel charge and gate coupling
+  drive a common-mode current through Cs1, the input gates and the 1 kΩ source, and both plates move
+  by about 1 mV and recover within 1 ns. The differential part of that transient follows the
+  difference between the on-resistance of the p-side and n-side input gates, which is odd in the
+  level, and the bottom plates read mid-edge carried it. The voltage across Cs1 at the same instant
+  did not (k3 of -2.8e-5 at tt and -6.3e-5 at ss_cold).
+
+  Three checks were run on the extracted integrator in fast mode, on copies of the clocked deck that
+  also saved the top plates and p1d. With a 100 Ω source the mid-edge reading gave k3 of -5.6e-4 at
+  tt and +2.8e-3 at ss_cold. With ideal 500 Ω switches in place of the input gates it gave 9e-6 and
+  6e-6. Moving the reading's threshold at ff_hot from 0.99 to 0.9 V moved k3 from -1.11e-3 to
+  -1.20e-3. In all of these the voltage across Cs1 stayed within 1.4e-4.
+
+  The fit now reads the voltage across Cs1 (bottom minus top plates, differential) as p1d falls
+  through 90% of the supply, after the top plates have opened and before the input gates do. It is
+  not read just before phase 2, because the input gates' own charge moves the floating plates by up
+  to 58 mV, and the top plates' parasitics to ground (about 1.8% of Cs1) turn that into a false k3
+  near 5e-4. The circuit was not changed. k3 is now between -1.4e-4 and +5.9e-5 in fast mode at the
+  four corners and -5.6e-5 at ss_cold in slow mode (``signoff sim`` of the model bench on commit
+  b4b8cef). The remaining -1.4e-4 at ss_cold in fast mode is incomplete settling of the bottom plates
+  through the bench's 1 kΩ source. It is +3.3e-5 with a 100 Ω source. The row sample_k3 holds the
+  term at 4e-4.
+
+The model's agreement fell to 4.99% at ss_cold (review F7).
+  The agreement bench compares the x1 RMS of two free-running loops over 160 clocks, and at ss_cold
+  the transistors and the model ran different bit patterns from the first clock after reset
+  (``signoff sim`` of the agreement bench on commit 8c33ef4: 4.987% at ss_cold, transistors 0.15600 V
+  and model 0.16378 V, and 0.091% at tt). The circuit holds d low through reset, so its first
+  integrating phase after release feeds back v = -1 at every corner. The model decided its first v on
+  x2 = 0, where the sign of the fitted comparator offset broke the tie (+0.5 mV and v = +1 at
+  ss_cold, -0.5 mV and v = -1 at tt). The reset also leaves 11.1 mV on x1 at ss_cold against 0.02 mV
+  at tt, because each phase 2 during reset puts 62 mV on x1 and the reset switches discharge it with
+  a time constant near 58 ns. At ss_cold the loops therefore parted at clock 9.
+
+  With the same decisions the model follows the transistors. Driven by the transistors' own v and
+  started from their x1 at release, the model's x1 lay within 3.5 mV of theirs at each of 656 clocks,
+  with an RMS 0.66% above theirs at ss_cold and 0.50% at tt (scratch copies of the deck, 640 counted
+  clocks, and a Python copy of the model equal to the Verilator model within 5e-11 V). The figure
+  itself moves with the bit pattern: an input offset of 1 mV moved the transistors' x1 RMS at
+  ss_cold from 0.15600 to 0.16563 and 0.16857 V, and every 160-clock window of the 640-clock run
+  gave 0.15440 to 0.16365 V at ss_cold and 0.15895 to 0.16743 V at tt. The model now starts from
+  v = -1 after reset as the latch does. The rest of the difference is the bit pattern, which 160
+  clocks of x1 RMS cannot average, and the bench was not changed. With the first decision and the
+  mended sampled-input reading the agreement is 2.78% at ss_cold and 0.21% at tt (``signoff sim`` of
+  the agreement bench, 2026-12-24, before the sinks were lengthened).
