@@ -233,9 +233,10 @@ These were faults of the decks, not of the circuits, and are kept because they c
   currents of an AC run at 1 MHz. On the schematic at tt it reads c1 = 0.74998 (``signoff sim`` of the
   g1c bench, 2026-12-24). In a mismatch sample the copies draw their own capacitors.
 - A BSIM warning file, bsim4v5.out, naming the gain deck's xdut, was committed at the project's root
-  (review F6). ngspice writes it into the folder that it runs in, and every deck, the fit's decks
-  and the gm/ID sweeps run in their own folders. It was left by a run outside signoff, was removed and
-  is ignored.
+  (review F6). ngspice writes it into the folder that it runs in, and signoff's decks, the fit's
+  decks and the gm/ID sweeps run in their own folders. A ``signoff sim`` run of the gain deck at
+  ss_cold left nothing in the root, so the file came from a run outside those. It was removed and is
+  ignored.
 - The loop decks included felspar_mod alone, so ngspice did not know felspar_int1; every parent is
   now included.
 - The gain deck's common-mode servo had the wrong sign, and at ff_hot its unclamped behavioural
