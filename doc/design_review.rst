@@ -7,8 +7,8 @@ row says. A second reading of the plan added two cases (C1 and C2), and a review
 transistor cut found five more (D1 to D5). A review of the drawn first integrator, the model and
 the decimator found E1 to E5, and a sixth finding (E6, capacitance beyond the noise it removes) is
 left to the leaner first integrator. The fix of E5 changes the plan's coefficients (b1 = a1 = 1/6
-and c1 = 3/4 in place of 1/4 and 1/2), and that change has not yet been reviewed by a reader outside
-the design. Each row names the bench, row or run that covers it, and
+and c1 = 3/4 in place of 1/4 and 1/2). A review of that mend, by one reader outside the design who
+read the change and the model and ran short decks of their own, found F1 to F7. Each row names the bench, row or run that covers it, and
 says what is not covered yet. Rows are those of ``signoff/felspar_loop.toml`` unless noted.
 
 .. list-table::
@@ -183,3 +183,55 @@ says what is not covered yet. Rows are those of ``signoff/felspar_loop.toml`` un
        and the fold-node bias is lowered (see the design failures document).
      - Every row at ff_hot_low, with ``gain_ota_swing`` now at 0.50 V, the x1 peak that loop_fast
        prints at tt.
+   * - F1
+     - The model's SNDR row judged one record with one noise seed and passed at ff_hot_low in slow
+       mode by 0.26 dB, inside a seed spread of about ±0.7 dB.
+     - serious
+     - The harness takes the seed as an argument. model.sndr_db is the SNDR of the mean signal and
+       mean noise power of seeds 1 to 8, and the bench prints the worst seed beside it. The long
+       records use the same mean.
+     - ``model_sndr`` and the new ``model_sndr_margin`` (72.5 dB) at every corner in both modes; the
+       tones of ``make records`` at the four corners.
+   * - F2
+     - The fold sinks shortened for E5 raised the first OTA's in-band input noise to 1.05e-10 to
+       1.52e-10 V² against R6's 0.5e-10 V².
+     - serious
+     - Sinks and their replica doubled in W and L (268.8/5 µm, four times the area at the same W/L and
+       saturation voltage), drawn as four ABBA rows with the fold bands swapped on alternate rows, and
+       the CMFB reference capacitors doubled in area for the larger gate on cmc.
+     - ``ota1_inband_noise`` (50 µV², the fit's .noise over bins 5 to 512) at every corner in both
+       modes, with ``gain_ota_swing``, ``pm_hold`` and the offset rows on the redrawn cell.
+   * - F3
+     - The model injected each OTA's flicker as white noise of the same in-band power, which
+       overstated the second OTA's term about four times, and integrated the first OTA's from bin 1.
+     - moderate
+     - Each OTA's flicker is a seeded 1/f sequence that enters as a moving offset at its input, with
+       its coefficient from the .noise excess over bins 5 to 512.
+     - tests/test_flicker.py (the fit's integral against a known k/f spectrum, and the model's
+       sequence against its closed form); the model rows.
+   * - F4
+     - The fitted sampled input carried a third-order term of about 1e-3 (HD3 near -83 dBc).
+     - moderate
+     - The term was the fit's reading of the bottom plates mid-edge of p1, which carried the top-plate
+       switches' transient. The fit reads the voltage across Cs1 once the top plates are open. The
+       circuit was not changed.
+     - ``sample_k3`` (4e-4) at every corner in both modes.
+   * - F5
+     - The g1 rows multiplied the measured g1c by a typed c1 of 0.75.
+     - minor
+     - The g1c deck reads c1 from held copies of the second array.
+     - ``g1`` and ``g1_spread``.
+   * - F6
+     - A BSIM warning file was committed at the project's root, and the datasheets quoted records of a
+       design that no longer exists.
+     - minor
+     - The file is removed and ignored. The records were rerun on the design as it stands.
+     - The long-records document and the datasheets, which name their run.
+   * - F7
+     - model_agreement rose from 0.73% to 4.99% at ss_cold without a known cause.
+     - moderate
+     - The loops ran different bit patterns from the first clock after reset, because the model took
+       its first decision on x2 = 0 while the latch holds d low. The model now starts from v = -1.
+       The rest is the bit pattern, which 160 clocks of x1 RMS cannot average (see the design
+       failures document).
+     - ``model_agreement`` at every corner.
