@@ -62,11 +62,10 @@ xccn2 cmc outn sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 * cmfb reference capacitors
 * pair a is charged to vcmo - cmref in p1 and placed across the sense capacitors in p2, pair b the other way round
 * two pairs keep the same load on the outputs in both phases
-* twice a sense unit's area, because the 5 um sinks' gate on cmc left the common mode unsettled after reset at 10 um
-xcrap crtap crbap sky130_fd_pr__cap_mim_m3_1 w=14.2 l=14.2
-xcran crtan crban sky130_fd_pr__cap_mim_m3_1 w=14.2 l=14.2
-xcrbp crtbp crbbp sky130_fd_pr__cap_mim_m3_1 w=14.2 l=14.2
-xcrbn crtbn crbbn sky130_fd_pr__cap_mim_m3_1 w=14.2 l=14.2
+xcrap crtap crbap sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xcran crtan crban sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xcrbp crtbp crbbp sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xcrbn crtbn crbbn sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * pair a, charge in p1
 xsa1 crbap p1 vcmo vssa sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26

@@ -35,7 +35,6 @@ SINK_ROWS = 4
 SOURCE_ROWS = 2
 
 CMFB_CAP = 10.0
-REFERENCE_CAP = 14.2
 SPACE = 0.4
 TRUNK = 0.5
 PAD = 0.5
@@ -341,7 +340,7 @@ def build():
     # prep and frep run down the right edge, clear of the right capacitors and switch pads
     right_n = switches[1]["n"]
     x_cap_right = (middle(right_n[0].diff)[0] + middle(right_n[1].diff)[0]) / 2
-    lane_right = x_cap_right + REFERENCE_CAP / 2 + mim.FOREIGN_METAL3 + TRUNK / 2 + 0.1
+    lane_right = x_cap_right + CMFB_CAP / 2 + mim.FOREIGN_METAL3 + TRUNK / 2 + 0.1
     x_prep = max(-x_vcn, lane_right + TRUNK + SPACE, pad_boxes[1][2] + SPACE + TRUNK / 2)
     x_frep = max(source_rows[-1].width / 2 + 1.5, x_prep + TRUNK + SPACE)
 
@@ -569,7 +568,7 @@ def build():
     # cmfb switches: columns, gate bars to the phase buses
     caps = {}
     pads = {"p1": [], "p2": [], "p1b": [], "p2b": []}
-    cap_unit = mim.unit(REFERENCE_CAP, REFERENCE_CAP, name="felspar_ota_mim")
+    cap_unit = mim.unit(CMFB_CAP, CMFB_CAP, name="felspar_ota_mim")
     open_unit = mim.unit(CMFB_CAP, CMFB_CAP, plate=None, name="felspar_ota_mim_open")
     for side in (-1, 1):
         n_inner, n_outer = switches[side]["n"]
@@ -621,8 +620,8 @@ def build():
                  for k in range(SENSE_UNITS)]
         plate = rect(cell, kit.MET3, mos.grow(union(*[astuple(u.capm) for u in units]), 0.2))
         rect(cell, kit.MET4, union(*[astuple(u.top) for u in units]))
-        y_near = y_up[3] + PAD / 2 + mim.FOREIGN_METAL3 + 0.1 + REFERENCE_CAP / 2
-        y_far = y_near + REFERENCE_CAP + mim.UNIT_GAP + 0.1
+        y_near = y_up[3] + PAD / 2 + mim.FOREIGN_METAL3 + 0.1 + CMFB_CAP / 2
+        y_far = y_near + CMFB_CAP + mim.UNIT_GAP + 0.1
         near_cap = mim.place(cell, cap_unit, x_cap, y_near)
         far_cap = mim.place(cell, cap_unit, x_cap, y_far)
         caps[side] = (units, near_cap, far_cap)
@@ -678,9 +677,6 @@ def build():
     vcn_band = source_placed[0].band["vcn"]
     y_jog = caps[-1][2].capm.y1 + mim.FOREIGN_METAL3 + PAD / 2 + 0.1
     x_down = caps[-1][1].capm.x1 + mim.FOREIGN_METAL3 + TRUNK / 2 + 0.1
-    # the long bias sinks' vcn column may land within a via pitch of this one, so both share it
-    if abs(x_down - x_long) < PAD + 0.2:
-        x_down = max(x_down, x_long)
     via(cell, x_vcn, middle(vcn_band)[1], "met2", "met3")
     vline(cell, kit.MET3, x_vcn, y_jog, middle(vcn_band)[1])
     via(cell, x_vcn, y_jog, "met3", "met4")
