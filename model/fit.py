@@ -152,11 +152,12 @@ def fit_comparator(folder, mode):
 
 
 # first integrator, clocked: input levels, held x2 and a first-order loop on x1. Reset is held for
-# 16 clocks. After 8 the output common mode at ff_hot still falls 12 mV, Ci1 carries most of that
+# 32 clocks. After 8 the output common mode at ff_hot still falls 12 mV, Ci1 carries most of that
 # onto the summing nodes, and Cs1 restores them over some 20 clocks, which leaves an error in x1
-# that the regression cannot hold. The clocks right after release carry a common-mode transient in
-# slow mode, so the fit starts SETTLING clocks later
-RESETS = 16
+# that the regression cannot hold. The 5 um fold sinks put about 15 pF of gate on cmc, and after 16
+# clocks the output common mode at tt still moved 1.04 mV over the fitted clocks. The clocks right
+# after release carry a common-mode transient in slow mode, so the fit starts SETTLING clocks later
+RESETS = 32
 SETTLING = 3
 INPUT_LEVELS = [0.0] * SETTLING + [0.8] * 4 + [-0.8] * 4 + [0.0] * 4 + [0.4] * 4 + [-0.4] * 4 + [0.0]
 X2_LEVELS = [0.0] * SETTLING + [0.5, -0.5, -0.5, 0.5] * 5 + [0.0]
