@@ -53,7 +53,7 @@ xsrcp srcp ib vdda vdda sky130_fd_pr__pfet_01v8 w=160 l=2 nf=16 ad=23.2 as=26.1 
 xsrcn srcn ib vdda vdda sky130_fd_pr__pfet_01v8 w=160 l=2 nf=16 ad=23.2 as=26.1 pd=164.64 ps=185.22
 
 * cmfb sense capacitors, bottom plates on the outputs
-* two units a side speed up the common-mode loop against about 8 pF of sink gate on cmc
+* two units a side speed up the common-mode loop against about 15 pF of sink gate on cmc
 xccp1 cmc outp sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xccp2 cmc outp sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xccn1 cmc outn sky130_fd_pr__cap_mim_m3_1 w=10 l=10
