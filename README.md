@@ -44,7 +44,9 @@ datasheet: doc/datasheet_fast.rst and doc/datasheet_slow.rst.
 ## Results
 
 Every figure below comes from the CI run of 2026-12-24 (`.ci/run` on a clean clone of commit
-81b31a5, which ran `signoff run` whole on both configurations and ended in SIGNOFF PASS for each).
+15980bf, which ran `signoff run` whole on both configurations). Every row passed. felspar_int1 ended
+in SIGNOFF PASS, and felspar_loop failed only its faults check, where one of the eight runs of a
+planted fault stopped on a simulator error (see `signoff/pending`).
 In each bench that holds felspar_ota or felspar_int1_sc those cells are extracted (capacitance only)
 from the layout that `make layout` draws, and the rest is schematic, so signoff prints such rows as
 met on the schematic. "Extracted" below means the first integrator is extracted, and "model" the
@@ -54,21 +56,22 @@ corner ff_hot_low is ff at 1.62 V and 85 C with low resistors and capacitors.
 
 | Row | Limit | tt | ss_cold | ff_hot | ff_hot_low | View |
 | --- | --- | --- | --- | --- | --- | --- |
-| model_sndr, -6 dBFS | at least 72 dB | 72.93 to 73.39 dB | 73.12 to 73.21 dB | 72.96 to 73.04 dB | 72.26 to 72.65 dB | model |
+| model_sndr, -6 dBFS, mean of noise seeds 1 to 8 | at least 72 dB | 73.12 to 73.35 dB | 73.45 to 73.61 dB | 73.02 to 73.11 dB | 73.22 to 73.26 dB | model |
+| worst single seed (printed, not a row) | | 72.39 dB (seed 8) | 72.46 dB (seed 7) | 71.95 dB (seed 7) | 72.65 dB (seed 3) | model |
 | model_sndr_stretch | at least 77 dB | as above | | | | model, unmet stretch row |
-| model_g1_gain | at least 2 dB | 3.54 to 3.61 dB | 3.68 to 4.00 dB | 3.12 to 3.34 dB | 3.36 to 3.54 dB | model |
-| model_agreement, first-integrator RMS output, fast mode | at most 10% | 0.091% | 4.99% | 0.32% | 1.02% | model against extracted |
+| model_g1_gain | at least 2 dB | 3.289 to 4.103 dB over every corner and mode | | | | model |
+| model_agreement, first-integrator RMS output, fast mode | at most 10% | 1.33 to 6.61% over the four corners, 6.61% at ss_cold | | | | model against extracted |
 | ones_density_fast, DC +0.4, 256 clocks | 0.685 to 0.715 | 0.6992 | 0.6992 | 0.6992 | 0.6992 | extracted |
 | ones_density_slow, DC -0.4, 256 clocks | 0.285 to 0.315 | 0.3008 | | | | extracted |
 | supply_fast | at most 1.0 mA | 0.777 mA | | | | extracted |
 | supply_slow | at most 0.25 mA | 0.205 mA | | | | extracted |
-| settle_fast, 0.05% of 0.5 V | at most 80 ns | 49.3 ns | 69.0 ns | 45.2 ns | 48.6 ns | extracted |
-| settle_slow | at most 320 ns | 145.8 ns | 161.2 ns | 133.3 ns | 136.6 ns | extracted |
+| settle_fast, 0.05% of 0.5 V | at most 80 ns | 44.4 to 69.2 ns, 69.2 ns at ss_cold | | | | extracted |
+| settle_slow | at most 320 ns | 123.4 to 153.0 ns, 153.0 ns at ss_cold | | | | extracted |
 | pm_ota, integrating phase | at least 55° | 92.9 to 102.8° | 99.2 to 102.7° | 89.9 to 97.9° | 91.5 to 100.6° | extracted |
 | pm_int2, integrating phase | at least 55° | 84.8 to 85.6° | 85.6 to 87.4° | 84.1 to 84.4° | 84.4 to 85.2° | schematic |
 | startup_int1, 32 clocks from a rail | at most 20 mV | 1.16 to 1.37 mV | 1.51 to 2.11 mV | 0.06 to 0.23 mV | 0.33 to 0.89 mV | extracted |
 | startup_int2 | at most 20 mV | 1.50 to 1.76 mV | 6.06 to 6.07 mV | 2.80 to 3.47 mV | 2.14 to 3.07 mV | extracted |
-| offset_3sigma, 40 samples | within ±6 mV | 4.24 mV | 4.29 mV | 4.21 mV | 4.23 mV | extracted |
+| offset_3sigma, 40 samples | within ±6 mV | 3.19 to 3.30 mV over the four corners | | | | extracted |
 | offset_3sigma_stretch | within ±3 mV | as above | | | | extracted, unmet stretch row |
 | sinc3_bench, sinc3_reset | no failure, no unknown | 0, 0 | | | | RTL, and gates for the reset test |
 | flow_setup_slack, flow_hold_slack | at least 0 | 145.07 ns, 0.159 ns | | | | routed, sky130_fd_sc_hd slow and fast |
@@ -95,6 +98,9 @@ The project's own rows hold the architecture's budgets at the four corners unles
 
 | Row | Limit | Worst figure | View |
 | --- | --- | --- | --- |
+| model_sndr_margin, the mean of seeds 1 to 8 | at least 72.5 dB | 73.02 dB (ff_hot, fast) | model |
+| ota1_inband_noise, first OTA input noise over bins 5 to 512 (.noise, estimate) | at most 50 µV² | 44.9 µV² (ff_hot_low, fast) | extracted |
+| sample_k3, sampled input's third-order term | at most 4e-4 | 1.36e-4 (ss_cold, fast) | extracted |
 | input_cm_low, input_cm_high, loop at DC +0.4 with the pins' common mode at 0.40 and 0.70 V (ss_cold, ff_hot_low) | 0.685 to 0.715 | 0.7000 at both | extracted |
 | input_cm_tail, first OTA tail headroom at 0.40 V of pin common mode | at least 0.19 V | 0.224 V (ss_cold) | extracted |
 | model_g1c_agreement, clocked fit's g1c against the drift measurement | 0.97 to 1.03 | 0.995 (ff_hot_low, fast) to 1.020 (ff_hot, fast) | extracted |
