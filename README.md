@@ -67,10 +67,10 @@ corner ff_hot_low is ff at 1.62 V and 85 C with low resistors and capacitors.
 | supply_slow | at most 0.25 mA | 0.205 mA | | | | extracted |
 | settle_fast, 0.05% of 0.5 V | at most 80 ns | 44.4 to 69.2 ns, 69.2 ns at ss_cold | | | | extracted |
 | settle_slow | at most 320 ns | 123.4 to 153.0 ns, 153.0 ns at ss_cold | | | | extracted |
-| pm_ota, integrating phase | at least 55° | 92.9 to 102.8° | 99.2 to 102.7° | 89.9 to 97.9° | 91.5 to 100.6° | extracted |
+| pm_ota, integrating phase | at least 55° | 83.5 to 100.4° over the four corners | | | | extracted |
 | pm_int2, integrating phase | at least 55° | 84.8 to 85.6° | 85.6 to 87.4° | 84.1 to 84.4° | 84.4 to 85.2° | schematic |
-| startup_int1, 32 clocks from a rail | at most 20 mV | 1.16 to 1.37 mV | 1.51 to 2.11 mV | 0.06 to 0.23 mV | 0.33 to 0.89 mV | extracted |
-| startup_int2 | at most 20 mV | 1.50 to 1.76 mV | 6.06 to 6.07 mV | 2.80 to 3.47 mV | 2.14 to 3.07 mV | extracted |
+| startup_int1, 32 clocks from a rail | at most 20 mV | 0.26 to 1.84 mV over the four corners | | | | extracted |
+| startup_int2 | at most 20 mV | 1.66 to 19.86 mV, 19.86 mV at ss_cold in fast mode (an open item) | | | | extracted |
 | offset_3sigma, 40 samples | within ±6 mV | 3.19 to 3.30 mV over the four corners | | | | extracted |
 | offset_3sigma_stretch | within ±3 mV | as above | | | | extracted, unmet stretch row |
 | sinc3_bench, sinc3_reset | no failure, no unknown | 0, 0 | | | | RTL, and gates for the reset test |
@@ -104,16 +104,16 @@ The project's own rows hold the architecture's budgets at the four corners unles
 | input_cm_low, input_cm_high, loop at DC +0.4 with the pins' common mode at 0.40 and 0.70 V (ss_cold, ff_hot_low) | 0.685 to 0.715 | 0.7000 at both | extracted |
 | input_cm_tail, first OTA tail headroom at 0.40 V of pin common mode | at least 0.19 V | 0.224 V (ss_cold) | extracted |
 | model_g1c_agreement, clocked fit's g1c against the drift measurement | 0.97 to 1.03 | 0.995 (ff_hot_low, fast) to 1.020 (ff_hot, fast) | extracted |
-| pm_hold, first OTA in the hold phase | at least 55° | 80.4° (ff_hot, slow) | extracted |
+| pm_hold, first OTA in the hold phase | at least 55° | 70.2° (ff_hot, slow) | extracted |
 | pm_int2_hold | at least 55° | 79.8° (ff_hot, slow) | schematic |
 | pm_cm_in, pm_cm_out, offset_cm_out (operating points of those decks) | at most 20 mV | 5.5, 2.7, 5.1 mV | extracted |
-| gain_ota, first OTA DC gain at zero output | at least 60 dB | 60.8 dB (ss_cold, slow) | extracted |
-| gain_ota_swing, at 0.50 V differential | at least 50 dB | 52.2 dB (ff_hot_low, fast) | extracted |
+| gain_ota, first OTA DC gain at zero output | at least 60 dB | 61.6 dB (ss_cold, slow) | extracted |
+| gain_ota_swing, at 0.50 V differential | at least 50 dB | 53.5 dB (ff_hot_low, fast) | extracted |
 | switch_input, input gate, 0 to 1.0 V | at most 5 kΩ | 2.98 kΩ (ss_cold) | extracted |
 | switch_ref, VREFP switch | at most 1 kΩ | 0.91 kΩ (ss_cold) | extracted |
-| g1, g1c c1 with c1 = 3/4 | 6.0e-4 to 1.0e-3 | 7.71e-4 (ff_hot) to 8.02e-4 (ss_cold), 7.85e-4 at tt | extracted |
-| g1_spread, 40 samples at tt | 6.0e-4 to 1.0e-3 | 7.84e-4 to 7.87e-4 | extracted |
-| int1_cm_mismatch, first integrator output common mode, 40 samples at tt | at most 20 mV | 3.68 mV | extracted |
+| g1, g1c c1 with c1 read from held copies of the second array | 6.0e-4 to 1.0e-3 | 7.35e-4 (tt) to 8.00e-4 | extracted |
+| g1_spread, 40 samples at tt | 6.0e-4 to 1.0e-3 | 7.28e-4 to 7.45e-4 | extracted |
+| int1_cm_mismatch, first integrator output common mode, 40 samples at tt | at most 20 mV | 4.33 mV | extracted |
 | comp_offset, comparator, 3σ of 40 samples at tt | within ±50 mV | 28.1 mV | schematic |
 | mode_change_density, fast to slow under RST, DC -0.4 (ss_cold) | 0.285 to 0.315 | 0.3008 | extracted |
 | clk_nonoverlap | at least 2 ns | 3.61 ns (ff_hot) | schematic |
@@ -125,9 +125,10 @@ The project's own rows hold the architecture's budgets at the four corners unles
 
 The first integrator's swing is scaled to b1 = a1 = 1/6 (Ci1 of 60 units against Cs1 of 10), with
 c1 = 3/4 and g1c = 1.07e-3, so that g1 = g1c c1 stays 8.0e-4 and the ideal bitstream is that of the
-plan's coefficients. The first OTA's fold sinks are 2.5 µm long and its fold nodes sit lower, so
-that its four stacked devices keep their gain at ff, 1.62 V and 85 C (see the design failures
-document). gain_ota_swing is judged over 0.48 to 0.52 V, the x1 peak that loop_fast prints at DC
+plan's coefficients. The first OTA's fold sinks are 268.8/5 µm, the W/L of the 2.5 µm sinks of the headroom mend at four
+times the area, so that their saturation voltage stays and their flicker is inside the noise budget,
+and its fold nodes sit lower, so that its four stacked devices keep their gain at ff, 1.62 V and
+85 C (see the design failures document). gain_ota_swing is judged over 0.48 to 0.52 V, the x1 peak that loop_fast prints at DC
 +0.4 with switching transients included: 0.506 V at tt, 0.492 V at ss_cold, 0.512 V at ff_hot and
 0.490 V at ff_hot_low. The settled peak of x1 at -6 dBFS in the model is 0.45 V. In slow mode the
 loop's peak with transients is 0.643 V at tt, and the slow-mode gain over 0.66 to 0.70 V is at least
@@ -152,11 +153,11 @@ with tools/plot_layout.py). The GDS goes to build/layout and is never committed.
 
 | Cell | Area | Extracted wiring capacitance | Contents |
 | --- | --- | --- | --- |
-| felspar_ota | 9,578 µm² (87.6 × 109.3 µm) | 1,535 fF | common-centroid input quad with dummies in its own n-well on tail, fold sinks in one interdigitated (ABBA) row and sources interdigitated with dummies, substrate ring on vssa, CMFB capacitors and switches; 170 transistors once extracted |
+| felspar_ota | 15,026 µm² | 1,729 fF | common-centroid input quad with dummies in its own n-well on tail, fold sinks of 268.8/5 µm in four interdigitated (ABBA) rows with the fold bands swapped on alternate rows and sources interdigitated with dummies, substrate ring on vssa, CMFB capacitors and switches; 170 transistors once extracted |
 | felspar_int1_sc | 68,738 µm² (357.6 × 192.2 µm) | 2,927 fF | Cs1 and Ci1 as 28 mirrored columns of 10 × 10 µm units in a ring of 70 dummies, the T network's 5 × 5 µm units in a row over dummies, two switch rows with their clock buses |
 
 Areas and wiring capacitance are from the CI run of 2026-12-24 (`signoff run
-signoff/felspar_int1.toml`, clean clone of commit 81b31a5). Magic extracts each finger as a
+signoff/felspar_int1.toml`, clean clone of commit 15980bf). Magic extracts each finger as a
 transistor of its own, and their number sets the CPU time of every bench that holds the OTA, so its
 sinks and cascodes are drawn with few, wide fingers (see the design failures document). The middle
 nodes of the T network carried 9 fF to ground each in the extraction of 2026-12-23, and the T row is
