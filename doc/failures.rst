@@ -310,6 +310,30 @@ The fit's residual at ff_hot came from the summing nodes, not the outputs (revie
   step |step| term in the regression, for a slewed step's extra shortfall, brought it to 17 µV with
   g1c moved by 0.2%. Every corner and mode now leaves 5 to 17 µV (CI run of 2026-12-24).
 
+Fold-sink flicker over the budget (review F2).
+  The first OTA's in-band input noise over bins 5 to 512, from the model bench's .noise deck, was
+  8.7e-11 to 1.27e-10 V² with sinks of 134.4/2.5 µm, against 5.0e-11 V² (1.119e-10 V² at ff_hot_low
+  in slow mode, ``signoff sim`` of the model bench). A per-device .noise breakdown at ff_hot in fast
+  mode put 1.13e-10 of 1.26e-10 V² in the two sinks' 1/f noise. Scaling W and L together keeps the
+  sinks' inversion level (gm/ID 8.9 fast and 15.5 slow at tt, saturation voltage 0.197 and 0.110 V)
+  while their flicker falls with the area. On the schematic, factors of 1.8, 2.0 and 2.2 gave a worst
+  of 5.15e-11, 4.49e-11 and 4.01e-11 V² (ff_hot_low, fast). A factor of 2 was kept: 268.8/5 µm in 16
+  fingers, with the replica sink one finger of 16.8/5 µm. The CI run of 15980bf gives 30.2 to
+  44.9 µV² (ff_hot_low, fast), an offset of 3.30 mV (3σ, ss_cold) and a swing gain of 53.5 dB,
+  because the longer sinks have about 1.6 times the output resistance. pm_hold fell from 80.4 to
+  70.2° (ff_hot, slow) with the lower fold-node pole.
+
+Output common mode slow after reset with the larger sinks.
+  The sinks put about 15 pF of gate on cmc, against 3.7 pF before, and the CMFB settles more slowly.
+  With reset held for 16 clocks the model's fit at tt in fast mode refused the run, because the output
+  common mode still moved 1.04 mV over the fitted clocks, and the g1c bench, whose reset is 8 clocks,
+  reads g1 of 7.35e-4 at tt against 7.85e-4 before. Reference capacitors of twice the area settled
+  the common mode but took settle_fast to 104.6 ns at ss_cold (``signoff run
+  signoff/felspar_int1.toml``), and units of 11 µm still left the fit's check at 1.03 mV. Four sense
+  units a side made the drift worse. The CMFB was left as it was, and the fit holds reset for 32
+  clocks, which every corner and mode passed in the CI run of 15980bf. startup_int2 at ss_cold in
+  fast mode rose from 6.07 to 19.86 mV in that run, against 20 mV, and its cause is not yet found.
+
 The main figure passed by its noise seed (review F1).
   The model bench judged one record with noise seed 1. At ff_hot_low in slow mode it gave 72.26 dB,
   while seeds 1 to 8 on the same fitted parameters gave 72.00 to 73.34 dB. The harness now takes the
@@ -379,5 +403,7 @@ The model's agreement fell to 4.99% at ss_cold (review F7).
   gave 0.15440 to 0.16365 V at ss_cold and 0.15895 to 0.16743 V at tt. The model now starts from
   v = -1 after reset as the latch does. The rest of the difference is the bit pattern, which 160
   clocks of x1 RMS cannot average, and the bench was not changed. With the first decision and the
-  mended sampled-input reading the agreement is 2.78% at ss_cold and 0.21% at tt (``signoff sim`` of
-  the agreement bench, 2026-12-24, before the sinks were lengthened).
+  mended sampled-input reading the agreement was 2.78% at ss_cold and 0.21% at tt (``signoff sim`` of
+  the agreement bench, 2026-12-24, before the sinks were lengthened). With the larger sinks the CI
+  run of 15980bf gives 6.61% at ss_cold and 1.33% at best, and the ss_cold figure again moves with
+  the bit pattern.
