@@ -235,3 +235,66 @@ says what is not covered yet. Rows are those of ``signoff/felspar_loop.toml`` un
        The rest is the bit pattern, which 160 clocks of x1 RMS cannot average (see the design
        failures document).
      - ``model_agreement`` at every corner.
+
+Where the SNDR's margin goes
+----------------------------
+
+The table holds the fitted model at the worst corner and mode of the CI run of 15980bf (ff_hot_low,
+slow mode, mean 73.22 dB against the row's 72.5 dB). Each figure is the SNDR at -6 dBFS of the mean
+signal and noise power of seeds 1 to 8, from ``make budget`` on commit 15980bf, and a term's cost is
+the fitted loop's figure less the figure with that term removed. The noise terms are also given in
+closed form, as input-referred power over the noise bins against the ideal loop's quantization noise
+of 5.16e-9 V². A single-bit loop's quantization noise changes with any change of its bit pattern,
+and one record's SNDR moves by about ±0.7 dB with its seed, so the eight-seed mean resolves a cost
+to about ±0.25 dB. Costs smaller than that, and the negative ones, are not resolved by the run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Mean SNDR
+     - Cost
+     - Closed form
+   * - Ideal loop
+     - 73.84 dB
+     - 0.62 dB in all
+     -
+   * - Fitted loop
+     - 73.22 dB
+     -
+     -
+   * - Without kT/C
+     - 73.18 dB
+     - -0.04 dB
+     - 1.63e-10 V², 0.14 dB
+   * - Without the first OTA's white noise
+     - 73.46 dB
+     - 0.24 dB
+     - 5.61e-10 V², 0.45 dB
+   * - Without the first OTA's flicker
+     - 73.33 dB
+     - 0.11 dB
+     - 3.6e-11 V², 0.03 dB
+   * - Without the second integrator's noise
+     - 73.11 dB
+     - -0.10 dB
+     -
+   * - Without the sampled input's nonlinearity
+     - 73.10 dB
+     - -0.12 dB
+     -
+   * - Without finite gain
+     - 73.22 dB
+     - 0.00 dB
+     -
+   * - Without settling and slew
+     - 73.22 dB
+     - 0.00 dB
+     -
+   * - Without offsets
+     - 73.00 dB
+     - -0.22 dB
+     -
+
+The first OTA's sampled white noise is the largest term that the run resolves, as the correction to
+E6 expects, and the closed-form noise terms add to 0.6 dB, the whole distance from the ideal loop.
