@@ -164,8 +164,10 @@ Electrical characteristics
 
 Fast mode, over the four corners. Where a figure was measured at fewer corners, the conditions say
 so. The last column names the run; "CI" is the sign-off run of ``.ci/run`` on a clean clone of
-commit 81b31a5 on 2026-12-24, and "records" the long records of the long-records document, which
-were made on the design before the first integrator's swing was scaled and have not been rerun.
+commit 15980bf on 2026-12-24, and "records" the tones of ``make records`` on the same commit at
+ss_cold and ff_hot_low. The SNDR figures are the mean signal and noise power of noise seeds 1 to 8.
+The peak SNDR, the dynamic range and the overload recovery have not been rerun on this design and are
+not given here.
 
 .. list-table::
    :header-rows: 1
@@ -181,33 +183,17 @@ were made on the design before the first integrator's swing was scaled and have 
      - Run
    * - SNDR
      - -6 dBFS, tone at 8.05 kHz
-     - 72.65
-     - 72.93
-     - 73.12
+     - 73.02
+     - 73.35
+     - 73.45
      - dB
      - model
      - CI
    * - SNDR
-     - -6 dBFS, tones at 4.14, 12.27 and 18.20 kHz
-     - 72.78
-     -
-     - 73.93
-     - dB
-     - model
-     - records
-   * - Peak SNDR
-     - -3 dBFS, 8.05 kHz, tt
-     -
-     - 73.61
-     -
-     - dB
-     - model
-     - records
-   * - Dynamic range
-     - SNDR of 0 dB, tt
-     -
-     - 76.2
-     -
+     - -6 dBFS, tones at 4.14, 12.27 and 18.20 kHz, ss_cold and ff_hot_low
+     - 72.84
+     - -
+     - 73.88
      - dB
      - model
      - records

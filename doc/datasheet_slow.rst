@@ -164,8 +164,10 @@ Electrical characteristics
 
 Slow mode, over the four corners. Where a figure was measured at fewer corners, the conditions say
 so. The last column names the run; "CI" is the sign-off run of ``.ci/run`` on a clean clone of
-commit 81b31a5 on 2026-12-24, and "records" the long records of the long-records document, which
-were made on the design before the first integrator's swing was scaled and have not been rerun.
+commit 15980bf on 2026-12-24, and "records" the tones of ``make records`` on the same commit at
+ss_cold and ff_hot_low. The SNDR figures are the mean signal and noise power of noise seeds 1 to 8.
+The peak SNDR, the dynamic range and the overload recovery have not been rerun on this design and are
+not given here.
 
 .. list-table::
    :header-rows: 1
@@ -181,33 +183,17 @@ were made on the design before the first integrator's swing was scaled and have 
      - Run
    * - SNDR
      - -6 dBFS, tone at 2.01 kHz
-     - 72.26
-     - 73.39
-     - 73.39
+     - 73.11
+     - 73.12
+     - 73.61
      - dB
      - model
      - CI
    * - SNDR
-     - -6 dBFS, tones at 1.04, 3.07 and 4.55 kHz
-     - 72.24
-     -
-     - 73.86
-     - dB
-     - model
-     - records
-   * - Peak SNDR
-     - -3 dBFS, 2.01 kHz, tt
-     -
-     - 73.61
-     -
-     - dB
-     - model
-     - records
-   * - Dynamic range
-     - SNDR of 0 dB, tt
-     -
-     - 75.5
-     -
+     - -6 dBFS, tones at 1.04, 3.07 and 4.55 kHz, ss_cold and ff_hot_low
+     - 72.65
+     - -
+     - 73.30
      - dB
      - model
      - records
