@@ -342,9 +342,11 @@ not given here.
      - routed sky130_fd_sc_hd
      - CI
 
-The OTA and sampling noise enter the model as an estimate of 22 to 37 µV rms a clock at the first
-integrator's output and 343 to 435 µV at the second's (CI). Without them the model's SNDR at -6 dBFS
-changes by -0.15 to +0.79 dB.
+The white OTA and sampling noise enter the model as an estimate of 17 to 33 µV rms a clock at the
+first integrator's output and 239 to 351 µV at the second's, and each OTA's flicker as its own 1/f
+sequence, the first OTA's with a coefficient of 2.47 to 2.88 µV (the square root of k in k/f), all from
+the .noise fits of the CI run of 15980bf. The first OTA's in-band input noise over the noise bins is
+30.2 to 44.9 µV² in that run, an estimate.
 
 Typical curves
 --------------

@@ -310,9 +310,11 @@ not given here.
      - routed sky130_fd_sc_hd
      - CI
 
-The OTA and sampling noise enter the model as an estimate of 25 to 38 µV rms a clock at the first
-integrator's output and 380 to 467 µV at the second's (CI). Without them the model's SNDR at -6 dBFS
-rises by 0.01 to 1.07 dB.
+The white OTA and sampling noise enter the model as an estimate of 21 to 37 µV rms a clock at the
+first integrator's output and 250 to 366 µV at the second's, and each OTA's flicker as its own 1/f
+sequence, the first OTA's with a coefficient of 2.46 to 2.79 µV (the square root of k in k/f), all from
+the .noise fits of the CI run of 15980bf. The first OTA's in-band input noise over the noise bins is
+30.2 to 44.9 µV² in that run, an estimate.
 
 Typical curves
 --------------
