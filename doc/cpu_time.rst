@@ -196,3 +196,13 @@ A second whole CI run on a clean clone of commit 81b31a5, with the model bench p
 wrong-signed g1c, gave every spec figure equal to the first run's and ended in SIGNOFF PASS for both configurations
 after 63 min 6 s of wall time and 377 min of CPU time. Its spec check took 2,452 s and its faults
 check, with all four faults caught, 1,219 s.
+
+Whole CI run with the eight seeds and the larger sinks
+------------------------------------------------------
+
+A whole CI run (``.ci/run`` on a clean clone of commit 15980bf with an empty HOME, 8 cores,
+2026-12-24) took 75 min 58 s of wall time and 420 min of user and system CPU time. Two model record
+runs (the margin table and the tones at two corners, one process each) shared the machine for about
+its first 30 minutes. The spec check passed every row in 2,868 s and the faults check took 1,527 s.
+The fit now holds reset for 32 clocks rather than 16, and the model bench runs eight seeded records
+of the loop, which adds about 10 s a run. The per-bench times of this run were not tabulated.

@@ -10,7 +10,47 @@ Verilator model with the fitted parameters. SNDR is measured as the Felspar-Loop
 states in its section Loop: 65,536 clocks after 1,024, the 4-term Blackman-Harris window, the
 signal in the tone's bin and four bins either side, and the noise in bins 5 to 512 without them.
 
-Every record below was made on the design before the first integrator's swing was scaled to
+The tones were rerun on commit 15980bf at ss_cold and ff_hot_low in both modes, each as the mean
+signal and noise power of noise seeds 1 to 8 (``signoff sim sweeps/records.toml model_tones``,
+2026-12-24). Every tone holds 72 dB, and the lowest is bin 157 at ff_hot_low.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, mode
+     - Bin 53
+     - Bin 103
+     - Bin 157
+     - Bin 233
+     - Worst seed
+   * - ss_cold, fast
+     - 73.39 dB
+     - 73.45 dB
+     - 73.03 dB
+     - 73.88 dB
+     - 72.43 dB (bin 157)
+   * - ss_cold, slow
+     - 73.30 dB
+     - 73.61 dB
+     - 73.30 dB
+     - 73.23 dB
+     - 72.07 dB (bin 233)
+   * - ff_hot_low, fast
+     - 73.17 dB
+     - 73.26 dB
+     - 72.84 dB
+     - 73.28 dB
+     - 72.15 dB (bin 157)
+   * - ff_hot_low, slow
+     - 73.19 dB
+     - 73.22 dB
+     - 72.65 dB
+     - 73.07 dB
+     - 71.77 dB (bin 157)
+
+The tones at tt and ff_hot, the SNDR against level and the overload recovery were not rerun.
+
+Every record below this point was made on the design before the first integrator's swing was scaled to
 b1 = a1 = 1/6 and its fold sinks shortened, and none has been rerun since. The overload-recovery
 figures count clocks until x1 returns inside 0.68 V, the -6 dBFS peak of that design, where the
 measurement now uses 0.46 V.
