@@ -61,7 +61,7 @@ corner ff_hot_low is ff at 1.62 V and 85 C with low resistors and capacitors.
 | model_sndr_stretch | at least 77 dB | as above | | | | model, unmet stretch row |
 | model_g1_gain | at least 2 dB | 3.289 to 4.103 dB over every corner and mode | | | | model |
 | model_agreement, first-integrator RMS output, fast mode | at most 10% | 1.33 to 6.61% over the four corners, 6.61% at ss_cold | | | | model against extracted |
-| ones_density_fast, DC +0.4, 256 clocks | 0.685 to 0.715 | 0.6992 | 0.6992 | 0.6992 | 0.6992 | extracted |
+| ones_density_fast, DC +0.4, 256 clocks | 0.685 to 0.715 | 0.6992 | 0.7031 | 0.6992 | 0.6992 | extracted |
 | ones_density_slow, DC -0.4, 256 clocks | 0.285 to 0.315 | 0.3008 | | | | extracted |
 | supply_fast | at most 1.0 mA | 0.777 mA | | | | extracted |
 | supply_slow | at most 0.25 mA | 0.205 mA | | | | extracted |
@@ -80,9 +80,9 @@ corner ff_hot_low is ff at 1.62 V and 85 C with low resistors and capacitors.
 The stretch row of 77 dB lies above what this loop order and quantizer reach at -6 dBFS, as the
 architecture says. The model's g1 gain is the mean over eight noise-free records whose inputs
 differ by up to 7e-5 of full scale, because a single record's in-band noise depends on which
-periodic orbit the loop finds (see the design failures document). The SNDR against input level and
-tone and the overload recovery in the long-records document were made on the design before the
-swing was scaled and have not been rerun. Each mode's characteristics are in its datasheet.
+periodic orbit the loop finds (see the design failures document). Of the long records only the four
+tones at ss_cold and ff_hot_low were rerun on this design. The SNDR against input level and the
+overload recovery were made before the swing was scaled and have not been rerun. Each mode's characteristics are in its datasheet.
 
 settle_fast is also held in `signoff/felspar_int1.toml`, the configuration of the drawn first
 integrator, which adds Magic and KLayout DRC, the LVS match and the extraction. There the bias
@@ -101,12 +101,12 @@ The project's own rows hold the architecture's budgets at the four corners unles
 | model_sndr_margin, the mean of seeds 1 to 8 | at least 72.5 dB | 73.02 dB (ff_hot, fast) | model |
 | ota1_inband_noise, first OTA input noise over bins 5 to 512 (.noise, estimate) | at most 50 µV² | 44.9 µV² (ff_hot_low, fast) | extracted |
 | sample_k3, sampled input's third-order term | at most 4e-4 | 1.36e-4 (ss_cold, fast) | extracted |
-| input_cm_low, input_cm_high, loop at DC +0.4 with the pins' common mode at 0.40 and 0.70 V (ss_cold, ff_hot_low) | 0.685 to 0.715 | 0.7000 at both | extracted |
+| input_cm_low, input_cm_high, loop at DC +0.4 with the pins' common mode at 0.40 and 0.70 V (ss_cold, ff_hot_low) | 0.685 to 0.715 | 0.7000 to 0.7063 | extracted |
 | input_cm_tail, first OTA tail headroom at 0.40 V of pin common mode | at least 0.19 V | 0.224 V (ss_cold) | extracted |
-| model_g1c_agreement, clocked fit's g1c against the drift measurement | 0.97 to 1.03 | 0.995 (ff_hot_low, fast) to 1.020 (ff_hot, fast) | extracted |
+| model_g1c_agreement, clocked fit's g1c against the drift measurement | 0.97 to 1.03 | 0.997 (ff_hot_low, fast) to 1.002 (ss_cold, fast) | extracted |
 | pm_hold, first OTA in the hold phase | at least 55° | 70.2° (ff_hot, slow) | extracted |
 | pm_int2_hold | at least 55° | 79.8° (ff_hot, slow) | schematic |
-| pm_cm_in, pm_cm_out, offset_cm_out (operating points of those decks) | at most 20 mV | 5.5, 2.7, 5.1 mV | extracted |
+| pm_cm_in, pm_cm_out, offset_cm_out (operating points of those decks) | at most 20 mV | 5.5, 2.9, 4.9 mV | extracted |
 | gain_ota, first OTA DC gain at zero output | at least 60 dB | 61.6 dB (ss_cold, slow) | extracted |
 | gain_ota_swing, at 0.50 V differential | at least 50 dB | 53.5 dB (ff_hot_low, fast) | extracted |
 | switch_input, input gate, 0 to 1.0 V | at most 5 kΩ | 2.98 kΩ (ss_cold) | extracted |
@@ -153,7 +153,7 @@ with tools/plot_layout.py). The GDS goes to build/layout and is never committed.
 
 | Cell | Area | Extracted wiring capacitance | Contents |
 | --- | --- | --- | --- |
-| felspar_ota | 15,026 µm² | 1,729 fF | common-centroid input quad with dummies in its own n-well on tail, fold sinks of 268.8/5 µm in four interdigitated (ABBA) rows with the fold bands swapped on alternate rows and sources interdigitated with dummies, substrate ring on vssa, CMFB capacitors and switches; 170 transistors once extracted |
+| felspar_ota | 15,026 µm² | 1,729 fF | common-centroid input quad with dummies in its own n-well on tail, fold sinks of 268.8/5 µm in four interdigitated (ABBA) rows with the fold bands swapped on alternate rows and sources interdigitated with dummies, substrate ring on vssa, CMFB capacitors and switches; the extracted transistor count was not taken again after the sinks were redrawn |
 | felspar_int1_sc | 68,738 µm² (357.6 × 192.2 µm) | 2,927 fF | Cs1 and Ci1 as 28 mirrored columns of 10 × 10 µm units in a ring of 70 dummies, the T network's 5 × 5 µm units in a row over dummies, two switch rows with their clock buses |
 
 Areas and wiring capacitance are from the CI run of 2026-12-24 (`signoff run
