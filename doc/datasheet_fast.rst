@@ -155,8 +155,8 @@ Change of speed. Assert RST and rst_n, change CLK, then MODE, and release both 8
 Output word. The decimator sums the bitstream through three integrators and three combs of 20 bits,
 so no input can wrap them, and writes the sum divided by 8 (rounded down). An ideal full-scale input
 of +1 would give 32768, which saturates at +32767, and -1 gives -32768. The model fitted in the CI
-run of commit 81b31a5 gives a DC gain of 0.9963 to 0.9995 (0.9988 at tt) and an offset of -0.061 to
-+0.046 mV of input in fast mode, from the mean bitstream at ±0.5 of full scale over 65,536 clocks,
+run of commit 15980bf gives a DC gain of 0.9984 at every corner and an offset of -0.015 to
++0.031 mV of input in fast mode, from the mean bitstream at ±0.5 of full scale over 65,536 clocks,
 so a DC input u gives a mean word of about 32768 u times that gain.
 
 Electrical characteristics
@@ -217,7 +217,7 @@ not given here.
      - DC input +0.4 of full scale, 256 clocks
      - 0.6992
      - 0.6992
-     - 0.6992
+     - 0.7031
      -
      - extracted
      - CI
@@ -231,40 +231,40 @@ not given here.
      - CI
    * - First-integrator settling
      - 0.05% of a 0.5 V step
-     - 45.16
-     - 49.28
-     - 68.99
+     - 44.37
+     - 51.80
+     - 69.21
      - ns
      - extracted
      - CI
    * - First OTA phase margin, integrating phase
      -
-     - 97.91
-     - 102.8
+     - 95.97
+     - 100.4
      -
      - °
      - extracted
      - CI
    * - First OTA phase margin, hold phase
      -
-     - 82.45
-     - 85.57
+     - 77.14
+     - 82.10
      -
      - °
      - extracted
      - CI
    * - First OTA DC gain
      - zero output
-     - 61.50
-     - 64.25
+     - 62.84
+     - 65.46
      -
      - dB
      - extracted
      - CI
    * - First OTA DC gain
      - 0.48 to 0.52 V differential output
-     - 52.21
-     - 62.19
+     - 53.54
+     - 63.44
      -
      - dB
      - extracted
@@ -272,8 +272,8 @@ not given here.
    * - First OTA input offset, 3σ
      - 40 mismatch samples, untrimmed
      -
-     - 4.24
-     - 4.29
+     - 3.26
+     - 3.30
      - mV
      - extracted
      - CI
@@ -288,8 +288,8 @@ not given here.
    * - Output common-mode error after start-up
      - 32 clocks from a rail, first / second integrator
      -
-     - 1.16 / 1.76
-     - 1.51 / 6.06
+     - 1.31 / 1.85
+     - 1.31 / 19.86
      - mV
      - extracted
      - CI
@@ -297,7 +297,7 @@ not given here.
      - DC input +0.4, pins at 0.40 and 0.70 V common mode, 160 clocks, ss_cold and ff_hot_low
      - 0.7000
      -
-     - 0.7000
+     - 0.7063
      -
      - extracted
      - CI

@@ -155,7 +155,7 @@ Change of speed. Assert RST and rst_n, change CLK, then MODE, and release both 8
 Output word. The decimator sums the bitstream through three integrators and three combs of 20 bits,
 so no input can wrap them, and writes the sum divided by 8 (rounded down). An ideal full-scale input
 of +1 would give 32768, which saturates at +32767, and -1 gives -32768. The model fitted in the CI
-run of commit 81b31a5 gives a DC gain of 0.9962 to 0.9995 (0.9987 at tt) and an offset of 0 to
+run of commit 15980bf gives a DC gain of 0.9983 to 0.9984 (0.9984 at tt) and an offset of 0 to
 +0.015 mV of input in slow mode, from the mean bitstream at ±0.5 of full scale over 65,536 clocks,
 so a DC input u gives a mean word of about 32768 u times that gain.
 
@@ -223,32 +223,32 @@ not given here.
      - CI
    * - First-integrator settling
      - 0.05% of a 0.5 V step
-     - 133.3
-     - 145.8
-     - 161.2
+     - 123.4
+     - 146.0
+     - 153.0
      - ns
      - extracted
      - CI
    * - First OTA phase margin, integrating phase
      -
-     - 89.94
-     - 92.89
+     - 83.46
+     - 86.51
      -
      - °
      - extracted
      - CI
    * - First OTA phase margin, hold phase
      -
-     - 80.38
-     - 82.29
+     - 70.20
+     - 71.94
      -
      - °
      - extracted
      - CI
    * - First OTA DC gain
      - zero output
-     - 60.77
-     - 61.97
+     - 61.56
+     - 62.90
      -
      - dB
      - extracted
@@ -264,8 +264,8 @@ not given here.
    * - First OTA input offset, 3σ
      - 40 mismatch samples, untrimmed
      -
-     - 4.24
-     - 4.29
+     - 3.26
+     - 3.30
      - mV
      - extracted
      - CI
@@ -280,8 +280,8 @@ not given here.
    * - Output common-mode error after start-up
      - 32 clocks from a rail, first / second integrator
      -
-     - 1.37 / 1.50
-     - 2.11 / 6.07
+     - 1.84 / 1.66
+     - 1.84 / 5.73
      - mV
      - extracted
      - CI
