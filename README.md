@@ -88,7 +88,7 @@ settle_fast is also held in `signoff/felspar_int1.toml`, the configuration of th
 integrator, which adds Magic and KLayout DRC, the LVS match and the extraction. There the bias
 block, the clock generator and the second integrator's sampling network are included by the settle
 deck as schematics, and signoff notes them as kit devices in no layout. In the same CI run it gave
-49.3, 69.0 and 45.2 ns at tt, ss_cold and ff_hot, the three corners of its locked limits.
+51.8, 69.2 and 44.4 ns at tt, ss_cold and ff_hot, the three corners of its locked limits.
 
 The settling rows judge a 0.5 V step of x1. With b1 = a1 = 1/6 the loop's own largest step is
 0.33 V, so the settle deck drives the references and the input over 1.5 V to reach 0.5 V, which
