@@ -46,19 +46,26 @@ xccn outn cmc sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xcrp crtp crbp sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xcrn crtn crbn sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
-* cmfb switches at minimum size, nmos alone on the cmc side, because their charge injection
-* into cmc moves the output common mode by q/Cc
+* cmfb switches at minimum size, because their charge injection into cmc moves the output common
+* mode by q/Cc. The bottom plates sit near 0.87 V, where an nmos alone conducts poorly at ss -40 C
+* on 1.62 V: a plate pushed up by the top plate's step was not pulled back, so the reference took
+* up part of the last output and x2's common mode rose by some 45 mV at 0.47 V of differential swing.
+* Every switch is therefore a transmission gate.
 xs2tpn crtp p2 vcmo vssa sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xs2tpp crtp p2b vcmo vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xs2bpn crbp p2 vbn vssa sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xs2bpp crbp p2b vbn vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xs2tnn crtn p2 vcmo vssa sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xs2tnp crtn p2b vcmo vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xs2bnn crbn p2 vbn vssa sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xs2bnp crbn p2b vbn vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xs1tpn crtp p1 outp vssa sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xs1tpp crtp p1b outp vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xs1bpn crbp p1 cmc vssa sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xs1bpp crbp p1b cmc vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xs1tnn crtn p1 outn vssa sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xs1tnp crtn p1b outn vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xs1bnn crbn p1 cmc vssa sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xs1bnp crbn p1b cmc vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 .ends felspar_ota2
