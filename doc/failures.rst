@@ -332,7 +332,8 @@ Output common mode slow after reset with the larger sinks.
   signoff/felspar_int1.toml``), and units of 11 µm still left the fit's check at 1.03 mV. Four sense
   units a side made the drift worse. The CMFB was left as it was, and the fit holds reset for 32
   clocks, which every corner and mode passed in the CI run of 15980bf. startup_int2 at ss_cold in
-  fast mode rose from 6.07 to 19.86 mV in that run, against 20 mV, and its cause is not yet found.
+  fast mode rose from 6.07 to 19.86 mV in that run, against 20 mV. The sinks were not its cause:
+  see the second OTA's common mode below.
 
 The main figure passed by its noise seed (review F1).
   The model bench judged one record with noise seed 1. At ff_hot_low in slow mode it gave 72.26 dB,
@@ -407,3 +408,34 @@ The model's agreement fell to 4.99% at ss_cold (review F7).
   the agreement bench, 2026-12-24, before the sinks were lengthened). With the larger sinks the CI
   run of 15980bf gives 6.61% at ss_cold and 1.33% at best, and the ss_cold figure again moves with
   the bit pattern.
+
+The second integrator's common mode followed its differential swing.
+  startup_int2 read 19.86 mV at ss_cold in fast mode in the CI run of 15980bf, against 20 mV. A
+  copy of the start-up deck run for 160 clocks at that corner (``signoff sim`` netlists of commit
+  e4409c9) showed that the common mode had settled by clock 24, but then moved with x2: 0.802 V
+  while x2's differential swing was small and up to 0.845 V, 35 mV above the 0.81 V target, at
+  0.47 V of swing, near 0.19 V per V² of swing. The row's window, clocks 31 to 32, had simply
+  landed on a large swing. cmc stayed within 1 mV, so the CMFB's relation between the output
+  common mode and cmc had moved. Its reference capacitors' bottom plates are switched to vbn
+  (0.873 V) in phase 2 and to cmc (0.866 V) in phase 1 by an nmos alone, whose gate drive on
+  1.62 V at -40 C is about 0.75 V against a threshold raised by 0.87 V of source. When the top
+  plate's step pushed a bottom plate up, the nmos barely pulled it back: at the end of phase 2 the
+  outp-side capacitor held -194 mV, not the -63 mV of vcmo - vbn. A plate pushed down was pulled
+  back, so the error was rectified into the common mode. Each of the four bottom-plate switches
+  now has a minimum pmos beside it, as the top plates already had. The same start-up run then
+  holds x2's common mode at 0.805 V from clock 8 to 160 whatever the swing, and startup_int2 reads
+  0.63 to 5.81 mV over the four corners and both modes (``signoff sim`` of the start-up bench on
+  commit aecc7e6); pm_int2 reads 84.1 to 87.4 degrees and pm_int2_hold 79.8 to 87.3 degrees.
+
+The clocked fit deck stopped under the T network fault at one corner.
+  With the T network's outputs tied to the wrong summing nodes, the clocked run of the model's fit
+  stopped at tt in slow mode on "timestep too small" at 33.2 µs (CI run of 15980bf), so that run
+  gave no value and the fault counted as not caught, although the other seven runs caught it. With
+  cshunt of 0.01 fF from every node to ground, the faulted deck ran to the end at all eight corners
+  and modes and the fit gave g1c of -1.03e-3 to -1.07e-3, the sign of the fault. Without the fault
+  the option moved the fit at tt in slow mode by 0.003% in g1c, 0.24% in its leak and 0.04% in its
+  time constant (copies of the decks of that run). rshunt of 1e12 Ω and Gear integration also ran
+  the faulted deck to the end, but moved the fault-free time constant by 0.7% and 8.6%. The deck
+  keeps reltol=1e-4 and adds cshunt.
+  A ``signoff sim`` of the model bench at tt in slow mode on a patched copy of commit 26482ee gave
+  g1 gain of -4.43 dB, which fails its 2 dB row as the fault should.

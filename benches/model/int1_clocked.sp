@@ -53,7 +53,7 @@ xib2 ib2 ib2 vdda vdda sky130_fd_pr__pfet_01v8_lvt w=3.2 l=1 ad=0.928 as=0.928 p
 * steps of a few hundred microvolts a clock are measured on 0.9 V nodes. cshunt puts 0.01 fF from
 * every node to ground: with the T network's output on the wrong summing nodes the run stopped on
 * "timestep too small" at tt in slow mode, and with it every corner converges; at tt in slow mode
-* the fault-free fit moved by 3e-5 in g1c and 0.3% in leak (design failures)
+* the fault-free fit moved by 0.003% in g1c and 0.24% in its leak (design failures)
 .options reltol=1e-4 cshunt=1e-17
 
 .control
