@@ -239,14 +239,17 @@ says what is not covered yet. Rows are those of ``signoff/felspar_loop.toml`` un
 Where the SNDR's margin goes
 ----------------------------
 
-The table holds the fitted model at the worst corner and mode of the CI run of 15980bf (ff_hot_low,
-slow mode, mean 73.22 dB against the row's 72.5 dB). Each figure is the SNDR at -6 dBFS of the mean
-signal and noise power of seeds 1 to 8, from ``make budget`` on commit 15980bf, and a term's cost is
-the fitted loop's figure less the figure with that term removed. The noise terms are also given in
-closed form, as input-referred power over the noise bins against the ideal loop's quantization noise
-of 5.16e-9 V². A single-bit loop's quantization noise changes with any change of its bit pattern,
-and one record's SNDR moves by about ±0.7 dB with its seed, so the eight-seed mean resolves a cost
-to about ±0.25 dB. Costs smaller than that, and the negative ones, are not resolved by the run.
+The table holds the fitted model at ff_hot_low in slow mode, the worst corner and mode of the CI run
+of 15980bf (mean 73.22 dB there against the row's 72.5 dB). Each figure is the SNDR at -6 dBFS of
+the mean signal and noise power of seeds 1 to 8, from ``make budget`` on commit aecc7e6
+(2026-12-24), and a term's cost is the fitted loop's figure less the figure with that term removed.
+The noise terms are also given in closed form, as input-referred power over the noise bins against
+the ideal loop's quantization noise of 5.16e-9 V². A single-bit loop's quantization noise changes
+with any change of its bit pattern, and one record's SNDR moves by about ±0.7 dB with its seed, so
+the eight-seed mean resolves a cost to about ±0.25 dB. Costs smaller than that, and the negative
+ones, are not resolved by the run. The same table on commit 15980bf, whose design differs from
+aecc7e6 only in the second OTA's CMFB switches, gave a fitted loop of 73.22 dB and costs of -0.22
+to +0.24 dB, which shows that scatter.
 
 .. list-table::
    :header-rows: 1
@@ -257,44 +260,44 @@ to about ±0.25 dB. Costs smaller than that, and the negative ones, are not reso
      - Closed form
    * - Ideal loop
      - 73.84 dB
-     - 0.62 dB in all
+     - 0.85 dB in all
      -
    * - Fitted loop
-     - 73.22 dB
+     - 72.99 dB
      -
      -
    * - Without kT/C
-     - 73.18 dB
-     - -0.04 dB
+     - 73.29 dB
+     - 0.31 dB
      - 1.63e-10 V², 0.14 dB
    * - Without the first OTA's white noise
-     - 73.46 dB
-     - 0.24 dB
+     - 73.70 dB
+     - 0.71 dB
      - 5.61e-10 V², 0.45 dB
    * - Without the first OTA's flicker
-     - 73.33 dB
-     - 0.11 dB
+     - 73.26 dB
+     - 0.27 dB
      - 3.6e-11 V², 0.03 dB
    * - Without the second integrator's noise
-     - 73.11 dB
-     - -0.10 dB
+     - 73.30 dB
+     - 0.31 dB
      -
    * - Without the sampled input's nonlinearity
-     - 73.10 dB
-     - -0.12 dB
+     - 73.34 dB
+     - 0.35 dB
      -
    * - Without finite gain
-     - 73.22 dB
-     - 0.00 dB
+     - 72.82 dB
+     - -0.17 dB
      -
    * - Without settling and slew
-     - 73.22 dB
+     - 72.99 dB
      - 0.00 dB
      -
    * - Without offsets
-     - 73.00 dB
-     - -0.22 dB
+     - 72.93 dB
+     - -0.06 dB
      -
 
-The first OTA's sampled white noise is the largest term that the run resolves, as the correction to
-E6 expects, and the closed-form noise terms add to 0.6 dB, the whole distance from the ideal loop.
+The first OTA's sampled white noise is the largest term in both runs, as the correction to E6
+expects, and the closed-form noise terms add to 0.6 dB of the 0.85 dB from the ideal loop.
