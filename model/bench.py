@@ -94,12 +94,21 @@ def print_parameters(parameters, report):
 
 def model_bench(work):
     mode = spice.mode_from_environment()
+    # the drift run needs nothing from the fit, so it runs beside it
+    drift_run = fit.start_drift(work / "fit", mode)
+    try:
+        return model_bench_beside(work, mode, drift_run)
+    finally:
+        drift_run.stop()
+
+
+def model_bench_beside(work, mode, drift_run):
     parameters, report = fit.fit(mode, work / "fit")
     print_parameters(parameters, report)
 
     # clocked g1c against the drift of x1 under a held x2
     # a g1c of the wrong sign is printed and judged by the rows, not refused here
-    g1c_bench = fit.g1c_drift(mode, work / "fit")
+    g1c_bench = fit.finish_drift(drift_run, mode)
     if not math.isfinite(g1c_bench) or g1c_bench == 0:
         raise BenchError(f"the drift run gives g1c of {g1c_bench:.4g}")
     print(f"g1c_bench = {g1c_bench:.6g}")

@@ -196,7 +196,13 @@ def check_common_modes(record, period, first, last):
     return drifts
 
 
-def run_clocked(folder, mode, vdd):
+# the clocked run and the drift run are the fit's two long decks, each some 37 to 56 clocks of the
+# whole first integrator; they run beside the OTA and comparator decks, each in a folder of its own
+CLOCKED_FOLDER = "clocked"
+DRIFT_FOLDER = "drift"
+
+
+def start_clocked(folder, mode, vdd):
     period = clock_period(mode)
     sources = "\n".join([
         f"vinp inpsrc 0 {level_pwl(INPUT_LEVELS, RESETS, period, 0.5, 0.5 * VREF)}",
@@ -205,8 +211,12 @@ def run_clocked(folder, mode, vdd):
         f"vx2n x2nsrc 0 {level_pwl(X2_LEVELS, RESETS, period, vdd / 2, -0.5)}",
     ])
     clocks = RESETS + len(INPUT_LEVELS)
-    spice.run_deck("int1_clocked.sp", folder, {"mode": mode, "tclk": period, "resets": RESETS, "clocks": clocks},
-                   sources)
+    return spice.start_deck("int1_clocked.sp", Path(folder) / CLOCKED_FOLDER,
+                            {"mode": mode, "tclk": period, "resets": RESETS, "clocks": clocks}, sources)
+
+
+def read_clocked(run):
+    folder = spice.finish_deck(run)
     return spice.read_wrdata(folder / "int1_clocked.dat",
                              ["x1p", "x1n", "x2p", "x2n", "inp", "inn", "d", "p1", "p2", "p1d", "csbot_p", "csbot_n",
                               "cstop_p", "cstop_n", "sump", "sumn"])
@@ -316,11 +326,10 @@ def fit_clocked(record, period, vdd):
 # first integrator, g1c alone: u = -1 with d held at 0, so Cs1 moves no charge, and x1 drifts
 # under the t network against a held x2
 
-def run_drift(folder, mode):
+def start_drift(folder, mode):
     period = clock_period(mode)
-    spice.run_deck("g1c_drift.sp", folder, {"mode": mode, "tclk": period, "resets": RESETS,
-                                            "clocks": DRIFT_CLOCKS})
-    return spice.read_wrdata(folder / "g1c_drift.dat", ["x1p", "x1n", "x2p", "x2n", "sump", "sumn"])
+    return spice.start_deck("g1c_drift.sp", Path(folder) / DRIFT_FOLDER,
+                            {"mode": mode, "tclk": period, "resets": RESETS, "clocks": DRIFT_CLOCKS})
 
 
 def drift_g1c(record, period, resets, clocks):
@@ -343,8 +352,14 @@ def drift_g1c(record, period, resets, clocks):
     return {"g1c": -(slopes[0] - slopes[2]) / (levels[0] - levels[2]), "slopes": slopes}
 
 
+def finish_drift(run, mode):
+    folder = spice.finish_deck(run)
+    record = spice.read_wrdata(folder / "g1c_drift.dat", ["x1p", "x1n", "x2p", "x2n", "sump", "sumn"])
+    return drift_g1c(record, clock_period(mode), RESETS, DRIFT_CLOCKS)["g1c"]
+
+
 def g1c_drift(mode, folder):
-    return drift_g1c(run_drift(Path(folder), mode), clock_period(mode), RESETS, DRIFT_CLOCKS)["g1c"]
+    return finish_drift(start_drift(folder, mode), mode)
 
 
 # noise
@@ -392,10 +407,19 @@ def white_output_noise(noise, sampling, parasitic, integrating):
 
 
 def fit(mode, folder):
+    """Fits the model at the signoff corner; the clocked run goes on while the shorter decks run."""
+    folder = Path(folder)
+    clocked_run = start_clocked(folder, mode, float(spice.environment()["SIGNOFF_VDD"]))
+    try:
+        return fit_beside(mode, folder, clocked_run)
+    finally:
+        clocked_run.stop()
+
+
+def fit_beside(mode, folder, clocked_run):
     env = spice.environment()
     vdd = float(env["SIGNOFF_VDD"])
     kelvin = float(env["SIGNOFF_TEMP"]) + 273.15
-    folder = Path(folder)
     period = clock_period(mode)
 
     # otas, capacitor units and comparator
@@ -417,7 +441,7 @@ def fit(mode, folder):
     cp2 = inputs["c_in2"] + 5e-15
 
     # first integrator, clocked
-    clocked = fit_clocked(run_clocked(folder, mode, vdd), period, vdd)
+    clocked = fit_clocked(read_clocked(clocked_run), period, vdd)
 
     # the model adds its own gain loss at rest to the measured coefficients, so take it out here
     g1c_measured = clocked["g1c"]

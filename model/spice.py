@@ -39,8 +39,23 @@ def mode_from_environment():
     return int(mode)
 
 
-def run_deck(template, folder, params, sources="", log_name=None):
-    """Fill a template and run it in folder; returns the folder."""
+class Run:
+    """An ngspice process started by start_deck, in a folder of its own."""
+
+    def __init__(self, deck, log, handle, process):
+        self.deck, self.log, self.handle, self.process = deck, log, handle, process
+
+    def stop(self):
+        """Ends this run's own process, for a caller that fails before it reads the run."""
+        if self.process.poll() is None:
+            self.process.kill()
+            self.process.wait()
+        self.handle.close()
+
+
+def start_deck(template, folder, params, sources="", log_name=None):
+    """Fill a template and start ngspice on it in folder, without waiting. Two runs at once must have
+    folders of their own, since each writes the folder's .spiceinit as it starts."""
     env = environment()
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -57,17 +72,28 @@ def run_deck(template, folder, params, sources="", log_name=None):
     deck.write_text(text)
 
     log = folder / (log_name or Path(template).with_suffix(".log").name)
-    with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle,
-                                stderr=subprocess.STDOUT)
-    output = log.read_text(errors="replace")
-    if result.returncode != 0:
-        raise SimulationError(f"ngspice failed on {deck} (exit {result.returncode}), see {log}")
+    handle = open(log, "w")
+    process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
+    return Run(deck, log, handle, process)
+
+
+def finish_deck(run):
+    """Waits for a started run and fails on any error that ngspice reports; returns its folder."""
+    returncode = run.process.wait()
+    run.handle.close()
+    output = run.log.read_text(errors="replace")
+    if returncode != 0:
+        raise SimulationError(f"ngspice failed on {run.deck} (exit {returncode}), see {run.log}")
     for line in output.splitlines():
         lowered = line.lower()
         if lowered.startswith("error") or "simulation(s) aborted" in lowered or "timestep too small" in lowered:
-            raise SimulationError(f"{deck}: {line.strip()}")
-    return folder
+            raise SimulationError(f"{run.deck}: {line.strip()}")
+    return run.deck.parent
+
+
+def run_deck(template, folder, params, sources="", log_name=None):
+    """Fill a template and run it in folder; returns the folder."""
+    return finish_deck(start_deck(template, folder, params, sources, log_name))
 
 
 def read_wrdata(path, columns):
