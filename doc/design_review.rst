@@ -240,16 +240,16 @@ Where the SNDR's margin goes
 ----------------------------
 
 The table holds the fitted model at ff_hot_low in slow mode, the worst corner and mode of the CI run
-of 15980bf (mean 73.22 dB there against the row's 72.5 dB). Each figure is the SNDR at -6 dBFS of
-the mean signal and noise power of seeds 1 to 8, from ``make budget`` on commit aecc7e6
-(2026-12-24), and a term's cost is the fitted loop's figure less the figure with that term removed.
-The noise terms are also given in closed form, as input-referred power over the noise bins against
-the ideal loop's quantization noise of 5.16e-9 V². A single-bit loop's quantization noise changes
-with any change of its bit pattern, and one record's SNDR moves by about ±0.7 dB with its seed, so
-the eight-seed mean resolves a cost to about ±0.25 dB. Costs smaller than that, and the negative
-ones, are not resolved by the run. The same table on commit 15980bf, whose design differs from
-aecc7e6 only in the second OTA's CMFB switches, gave a fitted loop of 73.22 dB and costs of -0.22
-to +0.24 dB, which shows that scatter.
+of e649ffd (72.99 dB there against the row's 72.5 dB, the same figure as the table's fitted loop).
+Each figure is the SNDR at -6 dBFS of the mean signal and noise power of seeds 1 to 8, from ``make
+budget`` on commit aecc7e6 (2026-12-24), and a term's cost is the fitted loop's figure less the
+figure with that term removed. The noise terms are also given in closed form, as input-referred
+power over the noise bins against the ideal loop's quantization noise of 5.16e-9 V². A single-bit
+loop's quantization noise changes with any change of its bit pattern, and one record's SNDR moves by
+about ±0.7 dB with its seed, so the eight-seed mean resolves a cost to about ±0.25 dB. Costs smaller
+than that, and the negative ones, are not resolved by the run. The same table on commit 15980bf,
+which differs from aecc7e6 in the second OTA's CMFB switches and in the clocked fit deck's cshunt,
+gave a fitted loop of 73.22 dB and costs of -0.22 to +0.24 dB, which shows that scatter.
 
 .. list-table::
    :header-rows: 1

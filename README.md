@@ -44,9 +44,8 @@ datasheet: doc/datasheet_fast.rst and doc/datasheet_slow.rst.
 ## Results
 
 Every figure below comes from the CI run of 2026-12-24 (`.ci/run` on a clean clone of commit
-15980bf, which ran `signoff run` whole on both configurations). Every row passed. felspar_int1 ended
-in SIGNOFF PASS, and felspar_loop failed only its faults check, where one of the eight runs of a
-planted fault stopped on a simulator error (see `signoff/pending`).
+e649ffd, which ran `signoff run` whole on both configurations). Every row passed, all four planted
+faults were caught, and both configurations ended in SIGNOFF PASS.
 In each bench that holds felspar_ota or felspar_int1_sc those cells are extracted (capacitance only)
 from the layout that `make layout` draws, and the rest is schematic, so signoff prints such rows as
 met on the schematic. "Extracted" below means the first integrator is extracted, and "model" the
@@ -56,11 +55,11 @@ corner ff_hot_low is ff at 1.62 V and 85 C with low resistors and capacitors.
 
 | Row | Limit | tt | ss_cold | ff_hot | ff_hot_low | View |
 | --- | --- | --- | --- | --- | --- | --- |
-| model_sndr, -6 dBFS, mean of noise seeds 1 to 8 | at least 72 dB | 73.12 to 73.35 dB | 73.45 to 73.61 dB | 73.02 to 73.11 dB | 73.22 to 73.26 dB | model |
-| worst single seed (printed, not a row) | | 72.39 dB (seed 8) | 72.46 dB (seed 7) | 71.95 dB (seed 7) | 72.65 dB (seed 3) | model |
+| model_sndr, -6 dBFS, mean of noise seeds 1 to 8 | at least 72 dB | 73.17 to 73.18 dB | 73.16 to 73.45 dB | 73.10 to 73.30 dB | 72.99 to 73.31 dB | model |
+| worst single seed (printed, not a row) | | 71.89 dB (seed 4, slow) | 72.46 dB (seed 7, slow) | 72.72 dB (seed 7, fast) | 72.68 dB (seed 5, fast) | model |
 | model_sndr_stretch | at least 77 dB | as above | | | | model, unmet stretch row |
-| model_g1_gain | at least 2 dB | 3.289 to 4.103 dB over every corner and mode | | | | model |
-| model_agreement, first-integrator RMS output, fast mode | at most 10% | 1.33 to 6.61% over the four corners, 6.61% at ss_cold | | | | model against extracted |
+| model_g1_gain | at least 2 dB | 3.536 to 4.007 dB over every corner and mode | | | | model |
+| model_agreement, first-integrator RMS output, fast mode | at most 10% | 0.13 to 3.19% over the four corners, 3.19% at ss_cold | | | | model against extracted |
 | ones_density_fast, DC +0.4, 256 clocks | 0.685 to 0.715 | 0.6992 | 0.7031 | 0.6992 | 0.6992 | extracted |
 | ones_density_slow, DC -0.4, 256 clocks | 0.285 to 0.315 | 0.3008 | | | | extracted |
 | supply_fast | at most 1.0 mA | 0.777 mA | | | | extracted |
@@ -69,9 +68,9 @@ corner ff_hot_low is ff at 1.62 V and 85 C with low resistors and capacitors.
 | settle_slow | at most 320 ns | 123.4 to 153.0 ns, 153.0 ns at ss_cold | | | | extracted |
 | pm_ota, integrating phase | at least 55° | 83.5 to 100.4° over the four corners | | | | extracted |
 | pm_int2, integrating phase | at least 55° | 84.8 to 85.6° | 85.6 to 87.4° | 84.1 to 84.4° | 84.4 to 85.2° | schematic |
-| startup_int1, 32 clocks from a rail | at most 20 mV | 0.26 to 1.84 mV over the four corners | | | | extracted |
-| startup_int2 | at most 20 mV | 1.66 to 19.86 mV, 19.86 mV at ss_cold in fast mode (an open item) | | | | extracted |
-| offset_3sigma, 40 samples | within ±6 mV | 3.19 to 3.30 mV over the four corners | | | | extracted |
+| startup_int1, 32 clocks from a rail | at most 20 mV | 0.25 to 1.89 mV over the four corners | | | | extracted |
+| startup_int2 | at most 20 mV | 0.63 to 5.81 mV, 5.81 mV at ss_cold in slow mode | | | | extracted |
+| offset_3sigma, 40 samples | within ±6 mV | 3.25 to 3.30 mV over the four corners | | | | extracted |
 | offset_3sigma_stretch | within ±3 mV | as above | | | | extracted, unmet stretch row |
 | sinc3_bench, sinc3_reset | no failure, no unknown | 0, 0 | | | | RTL, and gates for the reset test |
 | flow_setup_slack, flow_hold_slack | at least 0 | 145.07 ns, 0.159 ns | | | | routed, sky130_fd_sc_hd slow and fast |
@@ -80,9 +79,10 @@ corner ff_hot_low is ff at 1.62 V and 85 C with low resistors and capacitors.
 The stretch row of 77 dB lies above what this loop order and quantizer reach at -6 dBFS, as the
 architecture says. The model's g1 gain is the mean over eight noise-free records whose inputs
 differ by up to 7e-5 of full scale, because a single record's in-band noise depends on which
-periodic orbit the loop finds (see the design failures document). Of the long records only the four
-tones at ss_cold and ff_hot_low were rerun on this design. The SNDR against input level and the
-overload recovery were made before the swing was scaled and have not been rerun. Each mode's characteristics are in its datasheet.
+periodic orbit the loop finds (see the design failures document). The long records (SNDR against
+level and tone frequency, and the overload recovery) were rerun on commit aecc7e6, whose circuits are
+those of this run, and are in the long-records document. Each mode's characteristics are in its
+datasheet.
 
 settle_fast is also held in `signoff/felspar_int1.toml`, the configuration of the drawn first
 integrator, which adds Magic and KLayout DRC, the LVS match and the extraction. There the bias
@@ -98,7 +98,7 @@ The project's own rows hold the architecture's budgets at the four corners unles
 
 | Row | Limit | Worst figure | View |
 | --- | --- | --- | --- |
-| model_sndr_margin, the mean of seeds 1 to 8 | at least 72.5 dB | 73.02 dB (ff_hot, fast) | model |
+| model_sndr_margin, the mean of seeds 1 to 8 | at least 72.5 dB | 72.99 dB (ff_hot_low, slow) | model |
 | ota1_inband_noise, first OTA input noise over bins 5 to 512 (.noise, estimate) | at most 50 µV² | 44.9 µV² (ff_hot_low, fast) | extracted |
 | sample_k3, sampled input's third-order term | at most 4e-4 | 1.36e-4 (ss_cold, fast) | extracted |
 | input_cm_low, input_cm_high, loop at DC +0.4 with the pins' common mode at 0.40 and 0.70 V (ss_cold, ff_hot_low) | 0.685 to 0.715 | 0.7000 to 0.7063 | extracted |
@@ -157,7 +157,7 @@ with tools/plot_layout.py). The GDS goes to build/layout and is never committed.
 | felspar_int1_sc | 68,738 µm² (357.6 × 192.2 µm) | 2,927 fF | Cs1 and Ci1 as 28 mirrored columns of 10 × 10 µm units in a ring of 70 dummies, the T network's 5 × 5 µm units in a row over dummies, two switch rows with their clock buses |
 
 Areas and wiring capacitance are from the CI run of 2026-12-24 (`signoff run
-signoff/felspar_int1.toml`, clean clone of commit 15980bf). Magic extracts each finger as a
+signoff/felspar_int1.toml`, clean clone of commit e649ffd). Magic extracts each finger as a
 transistor of its own, and their number sets the CPU time of every bench that holds the OTA, so its
 sinks and cascodes are drawn with few, wide fingers (see the design failures document). The middle
 nodes of the T network carried 9 fF to ground each in the extraction of 2026-12-23, and the T row is
