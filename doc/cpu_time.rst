@@ -206,3 +206,30 @@ runs (the margin table and the tones at two corners, one process each) shared th
 its first 30 minutes. The spec check passed every row in 2,868 s and the faults check took 1,527 s.
 The fit now holds reset for 32 clocks rather than 16, and the model bench runs eight seeded records
 of the loop, which adds about 10 s a run. The per-bench times of this run were not tabulated.
+
+Whole CI run with the fit's long decks side by side
+---------------------------------------------------
+
+A whole CI run on a clean clone of commit e649ffd (empty HOME, 8 cores, 2026-12-24, nothing else on
+the machine) passed every row and caught all four faults, and both configurations ended in SIGNOFF
+PASS, but it took 81 min 1 s of wall time and 458 CPU-minutes. Its spec check took 2,860 s with all
+eight cores busy from its second minute to its end (377 CPU-minutes of runs), and its faults check
+1,880 s. signoff ran the four faults at once with two jobs each, so the fault
+tout_on_wrong_summing_node ran its eight model runs two at a time for 28 minutes while the other
+cores stood idle after the first six. A model run then took 7 to 8.4 minutes, nearly all of it two
+decks of the whole first integrator one after the other: the fit's clocked run (217 s at ss_cold in
+slow mode) and the drift run for g1c (213 s). The faulted clocked run now also runs to its end,
+where it stopped at 33 µs at tt in slow mode before, and cshunt lengthened the clocked run by about
+12% (186 s against 166 s at tt in slow mode, four copies side by side).
+
+The fit now starts the clocked run, and the model bench the drift run, as soon as the run begins,
+each in a folder of its own, and runs the OTA and comparator decks beside them; each ngspice run keeps
+one thread. A model run at ss_cold in slow mode then took 3 min 43 s of wall time and 7 min 13 s of
+user time alone on the machine (``signoff sim`` under ``time``), and gave every figure of the CI
+run equal to the last digit.
+
+A whole CI run on a clean clone of commit d6ba966 (empty HOME, 8 cores, 2026-12-24, nothing else on
+the machine) ended in SIGNOFF PASS for both configurations after 66 min 45 s of wall time and 470
+CPU-minutes, with every spec figure equal to the run of e649ffd. Its spec check took 2,963 s, since
+the model runs now share the cores three processes each at its start, and its faults check 922 s.
+The aim of 75 minutes holds with 8 minutes to spare; the aim of 30 minutes does not.

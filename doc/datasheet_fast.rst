@@ -155,7 +155,7 @@ Change of speed. Assert RST and rst_n, change CLK, then MODE, and release both 8
 Output word. The decimator sums the bitstream through three integrators and three combs of 20 bits,
 so no input can wrap them, and writes the sum divided by 8 (rounded down). An ideal full-scale input
 of +1 would give 32768, which saturates at +32767, and -1 gives -32768. The model fitted in the CI
-run of commit 15980bf gives a DC gain of 0.9984 at every corner and an offset of -0.015 to
+run of commit d6ba966 gives a DC gain of 0.99835 to 0.99841 and an offset of 0 to
 +0.031 mV of input in fast mode, from the mean bitstream at ±0.5 of full scale over 65,536 clocks,
 so a DC input u gives a mean word of about 32768 u times that gain.
 
@@ -164,10 +164,10 @@ Electrical characteristics
 
 Fast mode, over the four corners. Where a figure was measured at fewer corners, the conditions say
 so. The last column names the run; "CI" is the sign-off run of ``.ci/run`` on a clean clone of
-commit 15980bf on 2026-12-24, and "records" the tones of ``make records`` on the same commit at
-ss_cold and ff_hot_low. The SNDR figures are the mean signal and noise power of noise seeds 1 to 8.
-The peak SNDR, the dynamic range and the overload recovery have not been rerun on this design and are
-not given here.
+commit d6ba966 on 2026-12-24, and "records" the runs of ``make records`` on commit aecc7e6, whose
+circuits and layout are those of d6ba966. The SNDR figures are the mean signal and noise power of
+noise seeds 1 to 8. The worst single seed at -6 dBFS with the tone at 8.05 kHz was 72.19 dB (tt,
+seed 6).
 
 .. list-table::
    :header-rows: 1
@@ -183,33 +183,49 @@ not given here.
      - Run
    * - SNDR
      - -6 dBFS, tone at 8.05 kHz
-     - 73.02
-     - 73.35
-     - 73.45
+     - 73.10
+     - 73.18
+     - 73.31
      - dB
      - model
      - CI
    * - SNDR
-     - -6 dBFS, tones at 4.14, 12.27 and 18.20 kHz, ss_cold and ff_hot_low
-     - 72.84
+     - -6 dBFS, tones at 4.14, 12.27 and 18.20 kHz, four corners
+     - 72.60
      - -
-     - 73.88
+     - 73.59
+     - dB
+     - model
+     - records
+   * - Peak SNDR
+     - -3 dBFS, tone at 8.05 kHz, tt
+     -
+     - 74.30
+     -
+     - dB
+     - model
+     - records
+   * - Dynamic range
+     - level at which SNDR passes 0 dB, tt
+     -
+     - 78.3
+     -
      - dB
      - model
      - records
    * - In-band quantization noise gain of g1
      - g1 = 0 against the extracted g1, mean of eight records
-     - 3.12
-     - 3.61
-     - 3.68
+     - 3.78
+     - 3.82
+     - 3.82
      - dB
      - model
      - CI
    * - Resonator term g1 = g1c c1
      - drift of x1 against a held x2
-     - 7.71e-04
-     - 7.85e-04
-     - 8.02e-04
+     - 7.35e-04
+     - 7.35e-04
+     - 8.00e-04
      -
      - extracted
      - CI
@@ -288,8 +304,8 @@ not given here.
    * - Output common-mode error after start-up
      - 32 clocks from a rail, first / second integrator
      -
-     - 1.31 / 1.85
-     - 1.31 / 19.86
+     - 1.48 / 3.39
+     - 1.48 / 4.71
      - mV
      - extracted
      - CI
@@ -320,16 +336,16 @@ not given here.
    * - Overload recovery
      - 1.1 of full scale for 64 clocks, then -6 dBFS, tt
      -
-     - 13 (model), 11 (extracted)
+     - 13 (model), 16 (extracted)
      -
      - clocks
      - model, extracted
      - records
    * - First-integrator RMS output, model against transistors
      - 160 clocks of a 0.5 sine
-     -
-     - 0.091
-     - 4.99
+     - 0.134
+     - 1.97
+     - 3.19
      - %
      - model, extracted
      - CI
@@ -345,7 +361,7 @@ not given here.
 The white OTA and sampling noise enter the model as an estimate of 17 to 33 µV rms a clock at the
 first integrator's output and 239 to 351 µV at the second's, and each OTA's flicker as its own 1/f
 sequence, the first OTA's with a coefficient of 2.47 to 2.88 µV (the square root of k in k/f), all from
-the .noise fits of the CI run of 15980bf. The first OTA's in-band input noise over the noise bins is
+the .noise fits of the CI run of d6ba966. The first OTA's in-band input noise over the noise bins is
 30.2 to 44.9 µV² in that run, an estimate.
 
 Typical curves

@@ -155,7 +155,7 @@ Change of speed. Assert RST and rst_n, change CLK, then MODE, and release both 8
 Output word. The decimator sums the bitstream through three integrators and three combs of 20 bits,
 so no input can wrap them, and writes the sum divided by 8 (rounded down). An ideal full-scale input
 of +1 would give 32768, which saturates at +32767, and -1 gives -32768. The model fitted in the CI
-run of commit 15980bf gives a DC gain of 0.9983 to 0.9984 (0.9984 at tt) and an offset of 0 to
+run of commit d6ba966 gives a DC gain of 0.99832 to 0.99835 and an offset of 0 to
 +0.015 mV of input in slow mode, from the mean bitstream at ±0.5 of full scale over 65,536 clocks,
 so a DC input u gives a mean word of about 32768 u times that gain.
 
@@ -164,10 +164,10 @@ Electrical characteristics
 
 Slow mode, over the four corners. Where a figure was measured at fewer corners, the conditions say
 so. The last column names the run; "CI" is the sign-off run of ``.ci/run`` on a clean clone of
-commit 15980bf on 2026-12-24, and "records" the tones of ``make records`` on the same commit at
-ss_cold and ff_hot_low. The SNDR figures are the mean signal and noise power of noise seeds 1 to 8.
-The peak SNDR, the dynamic range and the overload recovery have not been rerun on this design and are
-not given here.
+commit d6ba966 on 2026-12-24, and "records" the runs of ``make records`` on commit aecc7e6, whose
+circuits and layout are those of d6ba966. The SNDR figures are the mean signal and noise power of
+noise seeds 1 to 8. The worst single seed at -6 dBFS with the tone at 2.01 kHz was 71.89 dB (tt,
+seed 4).
 
 .. list-table::
    :header-rows: 1
@@ -183,25 +183,41 @@ not given here.
      - Run
    * - SNDR
      - -6 dBFS, tone at 2.01 kHz
-     - 73.11
-     - 73.12
-     - 73.61
+     - 72.99
+     - 73.17
+     - 73.45
      - dB
      - model
      - CI
    * - SNDR
-     - -6 dBFS, tones at 1.04, 3.07 and 4.55 kHz, ss_cold and ff_hot_low
-     - 72.65
+     - -6 dBFS, tones at 1.04, 3.07 and 4.55 kHz, four corners
+     - 72.24
      - -
-     - 73.30
+     - 73.44
+     - dB
+     - model
+     - records
+   * - Peak SNDR
+     - -3 dBFS, tone at 2.01 kHz, tt
+     -
+     - 73.75
+     -
+     - dB
+     - model
+     - records
+   * - Dynamic range
+     - level at which SNDR passes 0 dB, tt
+     -
+     - 78.2
+     -
      - dB
      - model
      - records
    * - In-band quantization noise gain of g1
      - g1 = 0 against the extracted g1, mean of eight records
-     - 3.34
      - 3.54
-     - 4.00
+     - 4.01
+     - 4.01
      - dB
      - model
      - CI
@@ -255,8 +271,8 @@ not given here.
      - CI
    * - First OTA DC gain
      - 0.48 to 0.52 V differential output
-     - 59.70
-     - 61.38
+     - 60.69
+     - 62.31
      -
      - dB
      - extracted
@@ -280,8 +296,8 @@ not given here.
    * - Output common-mode error after start-up
      - 32 clocks from a rail, first / second integrator
      -
-     - 1.84 / 1.66
-     - 1.84 / 5.73
+     - 1.89 / 2.35
+     - 1.89 / 5.81
      - mV
      - extracted
      - CI
@@ -313,7 +329,7 @@ not given here.
 The white OTA and sampling noise enter the model as an estimate of 21 to 37 µV rms a clock at the
 first integrator's output and 250 to 366 µV at the second's, and each OTA's flicker as its own 1/f
 sequence, the first OTA's with a coefficient of 2.46 to 2.79 µV (the square root of k in k/f), all from
-the .noise fits of the CI run of 15980bf. The first OTA's in-band input noise over the noise bins is
+the .noise fits of the CI run of d6ba966. The first OTA's in-band input noise over the noise bins is
 30.2 to 44.9 µV² in that run, an estimate.
 
 Typical curves

@@ -240,7 +240,7 @@ Where the SNDR's margin goes
 ----------------------------
 
 The table holds the fitted model at ff_hot_low in slow mode, the worst corner and mode of the CI run
-of e649ffd (72.99 dB there against the row's 72.5 dB, the same figure as the table's fitted loop).
+of d6ba966 (72.99 dB there against the row's 72.5 dB, the same figure as the table's fitted loop).
 Each figure is the SNDR at -6 dBFS of the mean signal and noise power of seeds 1 to 8, from ``make
 budget`` on commit aecc7e6 (2026-12-24), and a term's cost is the fitted loop's figure less the
 figure with that term removed. The noise terms are also given in closed form, as input-referred

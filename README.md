@@ -44,7 +44,7 @@ datasheet: doc/datasheet_fast.rst and doc/datasheet_slow.rst.
 ## Results
 
 Every figure below comes from the CI run of 2026-12-24 (`.ci/run` on a clean clone of commit
-e649ffd, which ran `signoff run` whole on both configurations). Every row passed, all four planted
+d6ba966, which ran `signoff run` whole on both configurations). Every row passed, all four planted
 faults were caught, and both configurations ended in SIGNOFF PASS.
 In each bench that holds felspar_ota or felspar_int1_sc those cells are extracted (capacitance only)
 from the layout that `make layout` draws, and the rest is schematic, so signoff prints such rows as
@@ -157,7 +157,7 @@ with tools/plot_layout.py). The GDS goes to build/layout and is never committed.
 | felspar_int1_sc | 68,738 µm² (357.6 × 192.2 µm) | 2,927 fF | Cs1 and Ci1 as 28 mirrored columns of 10 × 10 µm units in a ring of 70 dummies, the T network's 5 × 5 µm units in a row over dummies, two switch rows with their clock buses |
 
 Areas and wiring capacitance are from the CI run of 2026-12-24 (`signoff run
-signoff/felspar_int1.toml`, clean clone of commit e649ffd). Magic extracts each finger as a
+signoff/felspar_int1.toml`, clean clone of commit d6ba966). Magic extracts each finger as a
 transistor of its own, and their number sets the CPU time of every bench that holds the OTA, so its
 sinks and cascodes are drawn with few, wide fingers (see the design failures document). The middle
 nodes of the T network carried 9 fF to ground each in the extraction of 2026-12-23, and the T row is
