@@ -407,7 +407,8 @@ The model's agreement fell to 4.99% at ss_cold (review F7).
   mended sampled-input reading the agreement was 2.78% at ss_cold and 0.21% at tt (``signoff sim`` of
   the agreement bench, 2026-12-24, before the sinks were lengthened). With the larger sinks the CI
   run of 15980bf gives 6.61% at ss_cold and 1.33% at best, and the ss_cold figure again moves with
-  the bit pattern.
+  the bit pattern. With the second OTA's CMFB mended as below, the CI run of d6ba966 gives 3.19% at
+  ss_cold and 0.13% at ff_hot_low.
 
 The second integrator's common mode followed its differential swing.
   startup_int2 read 19.86 mV at ss_cold in fast mode in the CI run of 15980bf, against 20 mV. A
