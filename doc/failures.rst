@@ -439,4 +439,5 @@ The clocked fit deck stopped under the T network fault at one corner.
   the faulted deck to the end, but moved the fault-free time constant by 0.7% and 8.6%. The deck
   keeps reltol=1e-4 and adds cshunt.
   A ``signoff sim`` of the model bench at tt in slow mode on a patched copy of commit 26482ee gave
-  g1 gain of -4.43 dB, which fails its 2 dB row as the fault should.
+  g1 gain of -4.43 dB, which fails its 2 dB row as the fault should, and the faults check of the CI
+  run of d6ba966 caught all four faults.
