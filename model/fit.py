@@ -358,10 +358,6 @@ def finish_drift(run, mode):
     return drift_g1c(record, clock_period(mode), RESETS, DRIFT_CLOCKS)["g1c"]
 
 
-def g1c_drift(mode, folder):
-    return finish_drift(start_drift(folder, mode), mode)
-
-
 # noise
 
 # the SNDR's noise bins of a record of POINTS clocks
