@@ -33,7 +33,7 @@ xmtb4 ib1sw iref srcb4 vssa sky130_fd_pr__nfet_01v8 w=48 l=3 nf=4 ad=6.96 as=10.
 xmbb5 srcb5 iref vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmtb5 ib1sw iref srcb5 vssa sky130_fd_pr__nfet_01v8 w=48 l=3 nf=4 ad=6.96 as=10.44 pd=49.16 ps=73.74
 * mode switch in the drain, a few mv drop at 7.5 ua
-xsw1 ib1 mode ib1sw vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsw1 ib1 mode ib1sw vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.8 as=0.8 pd=3.6 ps=3.6
 
 * ib2, one fixed and three switched units
 xmbc0 srcc0 iref vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -44,7 +44,7 @@ xmbe1 srce1 iref vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.
 xmte1 ib2sw iref srce1 vssa sky130_fd_pr__nfet_01v8 w=48 l=3 nf=4 ad=6.96 as=10.44 pd=49.16 ps=73.74
 xmbe2 srce2 iref vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmte2 ib2sw iref srce2 vssa sky130_fd_pr__nfet_01v8 w=48 l=3 nf=4 ad=6.96 as=10.44 pd=49.16 ps=73.74
-xsw2 ib2 mode ib2sw vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsw2 ib2 mode ib2sw vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.8 as=0.8 pd=3.6 ps=3.6
 
 * vcmo divider
 * four 51 kohm segments of high_po, 8.9 ua at tt

@@ -27,3 +27,7 @@ BOUNDARY = (235, 4)
 # labels and pins of each routing layer
 LABEL = {LI: (67, 5), MET1: (68, 5), MET2: (69, 5), MET3: (70, 5), MET4: (71, 5), MET5: (72, 5)}
 PIN = {LI: (67, 16), MET1: (68, 16), MET2: (69, 16), MET3: (70, 16), MET4: (71, 16), MET5: (72, 16)}
+
+# poly resistor
+RPM = (86, 20)
+POLYRES = (66, 13)
