@@ -107,7 +107,6 @@ def build():
     columns = [dummy_width + GAP + index * pitch for index in range(len(ROWS[0]))]
     right_dummy = columns[-1] + unit_width + GAP
     placed = []
-    counters = {}
     for row_index, letters in enumerate(ROWS):
         flip = row_index == 1
         row = []
@@ -120,8 +119,6 @@ def build():
             else:
                 top = top_row.place(cell, x, yc - CHANNEL - top_w)
                 bottom = bottom_row.place(cell, xb, y0)
-            number = counters.get(letter, 0)
-            counters[letter] = number + 1
             row.append((letter, top, bottom))
         ends = []
         for x in (0.0, right_dummy):
@@ -177,7 +174,6 @@ def build():
 
     for row_index, (row, ends) in enumerate(placed):
         upper = row_index == 1
-        outward = 1 if upper else -1
 
         # gate lines of the top and the bottom devices
         for attribute in (1, 2):
@@ -223,7 +219,6 @@ def build():
                 x_side = middle(side)[0]
                 rect(cell, kit.MET2, (min(band[0], x_side - 0.3), band[1], max(band[2], x_side + 0.3), band[3]))
                 via1(cell, x_side, middle(band)[1])
-        del outward
 
     # switches: columns down (ib1) or up (ib2) to their trunks, gates joined on met1
     for placed_switch, (drain, source) in zip(switches, (("ib1", "ib1sw"), ("ib2", "ib2sw"))):
@@ -274,7 +269,6 @@ def build():
         via1(cell, vcmo_jump[0] + dx, y_vcmo)
     hline(cell, kit.MET2, vcmo_jump[0] + 0.4, x_out, y_vcmo, 0.32)
     stack(cell, x_out, y_vcmo, "met2", "met4", 0.8)
-    del x_out
 
     # bypass: units on one met3 plate right of the ring, top plates joined on met4
     columns_cap, rows_cap = BYPASS_UNITS
@@ -289,16 +283,12 @@ def build():
     top_plate = rect(cell, kit.MET4, union(*[astuple(c.top) for c in caps]))
 
     # plate to the ring's right side down a via column
-    x_via = plate[0] + 0.6
     mos.via_stack(cell, (plate[0] + 0.2, capm[1], plate[0] + 1.0, capm[3]), "met1", "met3")
     for y in (capm[1] + 2.0, middle(capm)[1], capm[3] - 2.0):
-        hline(cell, kit.MET1, right_side[0], x_via, y, 1.0)
-    del x_via
+        hline(cell, kit.MET1, right_side[0], plate[0] + 0.6, y, 1.0)
 
     # vcmo over the ring to the top plate
-    x_stack = vcmo_jump[2] + 1.0 + 0.4
-    vcmo_line = hline(cell, kit.MET4, x_stack, top_plate[0] + 1.0, y_vcmo, 0.8)
-    del x_stack
+    vcmo_line = hline(cell, kit.MET4, x_out, top_plate[0] + 1.0, y_vcmo, 0.8)
     ports["vcmo"] = (kit.MET4, vcmo_line)
     ports["vssa"] = (kit.MET1, left_side)
 
