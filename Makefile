@@ -1,7 +1,10 @@
 PYTHON ?= python3
 CONFIG := signoff/felspar_loop.toml
-INT1_CONFIG := signoff/felspar_int1.toml
-LAYOUT := build/layout/felspar_ota.gds build/layout/felspar_int1_sc.gds
+# one analog configuration a drawn block, each holding one row on that block alone
+BLOCK_CONFIGS := signoff/felspar_int1.toml signoff/felspar_bias.toml
+INT1_LAYOUT := build/layout/felspar_ota.gds build/layout/felspar_int1_sc.gds
+BIAS_LAYOUT := build/layout/felspar_bias.gds
+LAYOUT := $(INT1_LAYOUT) $(BIAS_LAYOUT)
 
 .PHONY: sim test deps layout plots tables cases crossings sinc3 flow records budget
 
@@ -14,16 +17,18 @@ test: deps layout
 	$(PYTHON) -m pytest -q tests
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
-	signoff run $(INT1_CONFIG)
-	signoff run $(CONFIG)
+	status=0; for config in $(BLOCK_CONFIGS) $(CONFIG); do signoff run $$config || status=1; done; exit $$status
 
 deps:
 	$(PYTHON) -m pip install -q --disable-pip-version-check numpy pytest gdstk
 
 layout: $(LAYOUT)
 
-$(LAYOUT) &: layout/*.py
+$(INT1_LAYOUT) &: layout/*.py
 	$(PYTHON) layout/felspar_int1.py --out build/layout
+
+$(BIAS_LAYOUT) &: layout/*.py
+	$(PYTHON) layout/felspar_bias.py --out build/layout
 
 tables:
 	$(PYTHON) tools/gmid.py
