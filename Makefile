@@ -69,7 +69,7 @@ plots: layout
 CROSSINGS := sweeps/crossings.toml
 CROSSINGS_OUT ?= build/crossings
 CROSSINGS_VIEW ?=
-CROSSINGS_CORNERS := ff_hot_low ss_cold_fastpass ff_hot_slowpass
+CROSSINGS_CORNERS := ss_cold_fastpass ff_hot_slowpass
 CROSSINGS_BENCHES := switches bias clkgen comp gain pm pm_int2 settle g1c startup
 CROSSINGS_RUNS := $(foreach corner,$(CROSSINGS_CORNERS),$(addsuffix .$(corner),$(addprefix crossings.,$(CROSSINGS_BENCHES))))
 
