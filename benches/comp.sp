@@ -1,5 +1,7 @@
 Felspar-Loop comparator: decisions at 1 mV, CLK to DOUT delay and supply current
 
+.include circuits/felspar_clkgen.spice
+
 .param period = {1/(1.28e6*(1+3*mode))}
 
 * supplies and clock

@@ -2,10 +2,11 @@
 
 * strongarm
 * 1 mv reaches d 0.6 ns after ck at ss_cold
-xtail tail ck vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtaila tail ck vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtailb tail ck vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * lvt pair keeps overdrive at the 0.81 v common mode of ss_cold
-xinp drainp inp tail vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xinn drainn inn tail vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xinp drainp inp tail vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=8 ad=0.58 as=0.58 pd=5.16 ps=5.16
+xinn drainn inn tail vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=8 ad=0.58 as=0.58 pd=5.16 ps=5.16
 * lvt nmos latch for regeneration at 1.62 v, -40 c
 xlatnp latchp latchn drainp vssa sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xlatnn latchn latchp drainn vssa sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

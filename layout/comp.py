@@ -1,0 +1,335 @@
+"""Comparator (felspar_comp), and the two-row drawing that it shares with the clock generator.
+
+Two-row cells
+-------------
+An NMOS row sits on the substrate ring's lower side and a PMOS row hangs from an
+n-well tap under the ring's upper side, with their gate bars facing a channel
+between them. Every row piece has a met2 column on each source/drain strip. A
+strip on the row's rail (vssa below, vdda above) is joined to it on met1. Every
+other strip, and every gate bar at the fingers named for it, runs a met2
+vertical into the channel and lands by via1 on the met1 track of its net. The
+tracks are given by hand, bottom up, in the cell's own table.
+
+    cell = TwoRow("felspar_comp", tracks, ports)
+    cell.piece("n", row, x)          # mos.Row on the NMOS line, diffusion at x
+    cell.piece("p", row, x)          # mos.Row on the PMOS line, flipped
+    cell.finish()                    # channel, rails, ring, well, labels
+
+finish() refuses two verticals of different nets closer than met2 spacing.
+"""
+
+import gdstk
+
+import kit
+import mos
+
+PITCH = 0.5
+TRACK = 0.3
+VERTICAL = 0.26
+STRIP = 0.66
+GAP = 0.8
+CLEAR = 0.4
+MET2_SPACE = 0.14
+
+
+def rect(cell, layer, box):
+    return mos.rect(cell, layer, box)
+
+
+def union(boxes):
+    boxes = list(boxes)
+    return (min(b[0] for b in boxes), min(b[1] for b in boxes), max(b[2] for b in boxes), max(b[3] for b in boxes))
+
+
+def device(kind, w, l, fingers, strip=None, gate_fingers=None):
+    """Row of fingers given as (gate, left strip, right strip) triples that chain."""
+    gates = [f[0] for f in fingers]
+    strips = [fingers[0][1]] + [f[2] for f in fingers]
+    for left, right in zip(fingers, fingers[1:]):
+        if left[2] != right[1]:
+            raise ValueError("fingers must share their strips")
+    side = {g: "top" for g in gates if g not in strips}
+    width = STRIP if strip is None and l < 0.5 else (strip or mos.STRIP)
+    row = mos.Row(kind, w, l, gates, strips, gate_side=side, bands=[], well=False, strip=width)
+    row.gate_fingers = gate_fingers
+    return row
+
+
+def single(kind, w, l, d, g, s, nf=1, flip=False, **options):
+    """One device of nf fingers, source on the left unless flip."""
+    strips = [s if index % 2 == 0 else d for index in range(nf + 1)]
+    if flip:
+        strips.reverse()
+    return device(kind, w / nf, l, [(g, a, b) for a, b in zip(strips, strips[1:])], **options)
+
+
+class TwoRow:
+    def __init__(self, name, tracks, ports, rails=("vssa", "vdda")):
+        self.cell = gdstk.Cell(name)
+        self.tracks = tracks
+        self.ports = ports
+        self.rails = {"n": rails[0], "p": rails[1]}
+        self.pieces = {"n": [], "p": []}
+
+    def piece(self, line, row, x):
+        self.pieces[line].append((row, mos.snap(x)))
+
+    def _gate_points(self, placed):
+        """(net, x, bar) of each gate via: fingers nearest each bar's centre, both on a tie."""
+        row = placed.row
+        points = []
+        for net, bars in placed.gate.items():
+            if all(net in row.strips and row.strips[i] == net and row.strips[i + 1] == net
+                   for i, g in enumerate(row.gates) if g == net):
+                continue
+            for bar in bars:
+                under = [i for i, g in enumerate(row.gates) if g == net
+                         and placed.finger[i][0] >= bar[0] - 0.2 and placed.finger[i][2] <= bar[2] + 0.2]
+                if row.gate_fingers is not None:
+                    chosen = [i for i in under if i in row.gate_fingers]
+                else:
+                    centre = (bar[0] + bar[2]) / 2
+                    distance = {i: round(abs((placed.finger[i][0] + placed.finger[i][2]) / 2 - centre), 3)
+                                for i in under}
+                    best = min(distance.values())
+                    chosen = [i for i in under if distance[i] == best]
+                for i in chosen:
+                    points.append((net, (placed.finger[i][0] + placed.finger[i][2]) / 2, bar))
+        return points
+
+    def finish(self):
+        cell = self.cell
+        rows = {"n": [], "p": []}
+
+        # nmos line on y = 0, gate bars up
+        for row, x in self.pieces["n"]:
+            rows["n"].append(row.place(cell, x, 0.0))
+        n_top = max(p.bbox[3] for p in rows["n"])
+        self.channel = n_top + CLEAR + TRACK / 2
+        track_y = {}
+        for index, names in enumerate(self.tracks):
+            for net in names.split():
+                track_y[net] = mos.snap(self.channel + index * PITCH)
+        channel_top = self.channel + (len(self.tracks) - 1) * PITCH + TRACK / 2
+
+        # pmos line flipped, gate bars down, diffusion tops aligned
+        p_top = channel_top + CLEAR + max(row.bbox[3] for row, _ in self.pieces["p"])
+        for row, x in self.pieces["p"]:
+            rows["p"].append(row.place(cell, x, p_top - row.w, True))
+        every = [p.bbox for line in rows.values() for p in line]
+        self.left = min(b[0] for b in every)
+        self.right = max(b[2] for b in every)
+        self.rows = rows
+
+        verticals = []
+        spans = {}
+
+        def vertical(net, x, y_from, y_to):
+            y = track_y[net]
+            box = (x - VERTICAL / 2, min(y_from, y - 0.16), x + VERTICAL / 2, max(y_from, y + 0.16))
+            rect(cell, kit.MET2, box)
+            rect(cell, kit.VIA1, (x - mos.VIA1 / 2, y - mos.VIA1 / 2, x + mos.VIA1 / 2, y + mos.VIA1 / 2))
+            verticals.append((net, box))
+            low, high = spans.get(net, (x, x))
+            spans[net] = (min(low, x), max(high, x))
+
+        # strips to rails or tracks, gates to tracks
+        rail_boxes = {"n": [], "p": []}
+        for line in ("n", "p"):
+            for placed in rows[line]:
+                row = placed.row
+                for index, net in enumerate(row.strips):
+                    strip = placed.strip[index]
+                    xc = (strip[0] + strip[2]) / 2
+                    if net == self.rails[line]:
+                        rail_boxes[line].append(strip)
+                        continue
+                    if net not in track_y:
+                        continue
+                    edge = strip[3] if line == "n" else strip[1]
+                    start = strip[1] if line == "n" else strip[3]
+                    vertical(net, xc, start, track_y[net])
+                    verticals[-1] = (net, union([verticals[-1][1], (strip[0], min(start, edge), strip[2],
+                                                                    max(start, edge))]))
+                for net, x, bar in self._gate_points(placed):
+                    yc = (bar[1] + bar[3]) / 2
+                    rect(cell, kit.VIA1, (x - mos.VIA1 / 2, yc - mos.VIA1 / 2, x + mos.VIA1 / 2, yc + mos.VIA1 / 2))
+                    pad = (x - VERTICAL / 2, yc - 0.21, x + VERTICAL / 2, yc + 0.21)
+                    rect(cell, kit.MET1, pad)
+                    rect(cell, kit.MET2, pad)
+                    vertical(net, x, yc, track_y[net])
+                    verticals[-1] = (net, union([verticals[-1][1], pad]))
+
+        # spacing of the verticals and the columns over the rows
+        columns = []
+        for line in ("n", "p"):
+            for placed in rows[line]:
+                for index, net in enumerate(placed.row.strips):
+                    columns.append((net, placed.strip[index]))
+        shapes = verticals + columns
+        for i, (net_a, a) in enumerate(shapes):
+            for net_b, b in shapes[i + 1:]:
+                if net_a == net_b:
+                    continue
+                if (a[0] - MET2_SPACE < b[2] and b[0] - MET2_SPACE < a[2]
+                        and a[1] - MET2_SPACE < b[3] and b[1] - MET2_SPACE < a[3]):
+                    raise ValueError(f"met2 of {net_a} {a} and {net_b} {b} too close")
+
+        # tracks
+        self.track_box = {}
+        for net, y in track_y.items():
+            if net not in spans:
+                raise ValueError(f"track {net} has no vertical")
+            low, high = spans[net]
+            if net in self.ports:
+                side = self.ports[net]
+                low = min(low, self.left) if side == "left" else low
+                high = max(high, self.right) if side == "right" else high
+            self.track_box[net] = rect(cell, kit.MET1, (low - 0.2, y - TRACK / 2, high + 0.2, y + TRACK / 2))
+        for net_a, a in self.track_box.items():
+            for net_b, b in self.track_box.items():
+                if net_a < net_b and abs(a[1] - b[1]) < 1e-6 and a[0] - 0.14 < b[2] and b[0] - 0.14 < a[2]:
+                    raise ValueError(f"tracks {net_a} and {net_b} overlap")
+
+        # ring, rails, well
+        every = [p.bbox for line in rows.values() for p in line]
+        n_box = union(p.bbox for p in rows["n"])
+        p_box = union(p.bbox for p in rows["p"])
+        p_diff = union(p.diff for p in rows["p"])
+        tap_y = p_box[3] + CLEAR
+        content = union(every + list(self.track_box.values()))
+        x0, x1 = content[0] - CLEAR, content[2] + CLEAR
+        ntap = mos.tap(cell, (x0, tap_y, x1, tap_y + mos.TAP_WIDTH), "n")
+        well = rect(cell, kit.NWELL, (x0 - 0.2, p_diff[1] - mos.WELL_ENCLOSURE,
+                                      x1 + 0.2, tap_y + mos.TAP_WIDTH + mos.WELL_ENCLOSURE))
+        inner = (x0 - 0.2 - 0.6, n_box[1] - CLEAR, x1 + 0.2 + 0.6, well[3] + 0.6)
+        ring = mos.ring(cell, inner, "p")
+        self.ring = ring
+        self.inner = inner
+        for strip in rail_boxes["n"]:
+            rect(cell, kit.MET1, (strip[0], ring[1][1], strip[2], strip[1]))
+        for strip in rail_boxes["p"]:
+            rect(cell, kit.MET1, (strip[0], strip[3], strip[2], ntap[3]))
+        self.ntap = ntap
+
+        # labels
+        for net, box in self.track_box.items():
+            if net in self.ports:
+                if self.ports[net] == "left":
+                    box = (box[0], box[1], box[0] + 0.6, box[3])
+                elif self.ports[net] == "right":
+                    box = (box[2] - 0.6, box[1], box[2], box[3])
+                mos.label(cell, kit.MET1, box, net)
+        mos.label(cell, kit.MET1, ntap, self.rails["p"])
+        mos.label(cell, kit.MET1, ring[1], self.rails["n"])
+        return cell
+
+
+# comparator halves, named for the left (latchp) side
+SWAP = {"inp": "inn", "drainp": "drainn", "latchp": "latchn", "setx": "resetx", "setn": "resetn",
+        "srdmid": "srdbmid", "d": "db"}
+SWAP.update({value: key for key, value in list(SWAP.items())})
+
+NFET = "sky130_fd_pr__nfet_01v8"
+PAIR_UNITS = "ABBABAAB"
+PAIR_FINGER = 0.5
+
+# tracks bottom up; nets of one side only share a track with their mirror images
+COMP_TRACKS = ["tail", "inp", "inn", "drainp", "drainn", "ck", "latchp", "latchn", "setx resetx", "setn resetn",
+               "d", "db", "dx", "dout"]
+COMP_PORTS = {"inp": "left", "inn": "right", "ck": "left", "d": "left", "db": "right", "dout": "left"}
+
+
+def swapped(net):
+    return SWAP.get(net, net)
+
+
+def mirror(kind, w, l, fingers, **options):
+    """The right-hand image of a left-half device: fingers reversed, nets swapped."""
+    flipped = [(swapped(g), swapped(b), swapped(a)) for g, a, b in reversed(fingers)]
+    return device(kind, w, l, flipped, **options)
+
+
+def pair_row():
+    """Input pair in ABBABAAB units of two drain-sharing fingers.
+
+    The order is common-centroid and maps onto itself when mirrored with inp and inn
+    exchanged, so the two drains are wired as mirror images.
+    """
+    fingers = []
+    for unit in PAIR_UNITS:
+        gate, drain = ("inp", "drainp") if unit == "A" else ("inn", "drainn")
+        fingers += [(gate, "tail", drain), (gate, drain, "tail")]
+    return device("nfet_01v8_lvt", PAIR_FINGER, 0.15, fingers)
+
+
+# left-half columns from the pair outward: (nmos fingers, pmos fingers), each (kind, w, l, fingers)
+COMP_COLUMNS = [
+    (("nfet_01v8", 1, 0.15, [("ck", "vssa", "tail")]), None),
+    (("nfet_01v8_lvt", 1, 0.15, [("latchn", "drainp", "latchp")]),
+     ("pfet_01v8", 1, 0.15, [("latchn", "vdda", "latchp")])),
+    (("nfet_01v8", 0.5, 0.15, [("latchp", "vssa", "setx")]),
+     ("pfet_01v8", 1, 0.15, [("latchp", "vdda", "setx")])),
+    (("nfet_01v8", 0.5, 0.15, [("setx", "vssa", "setn")]),
+     ("pfet_01v8", 1, 0.15, [("setx", "vdda", "setn")])),
+    (("nfet_01v8", 1, 0.15, [("setn", "vssa", "srdmid"), ("db", "srdmid", "d")]),
+     ("pfet_01v8", 1, 0.15, [("setn", "vdda", "d"), ("db", "d", "vdda")])),
+]
+
+# precharge devices over the pair, from the axis outward
+COMP_PRECHARGE = [
+    ("pfet_01v8", 0.5, 0.15, [("ck", "vdda", "drainp")]),
+    ("pfet_01v8", 1, 0.15, [("ck", "vdda", "latchp")]),
+]
+
+# dout driver, left end only
+COMP_DRIVER = [
+    (("nfet_01v8", 0.5, 0.15, [("d", "vssa", "dx")]), ("pfet_01v8", 1, 0.15, [("d", "vdda", "dx")])),
+    (("nfet_01v8", 1, 0.15, [("dx", "vssa", "dout")]), ("pfet_01v8", 2, 0.15, [("dx", "vdda", "dout")])),
+]
+
+PRECHARGE_OFFSET = 1.0
+DUMMY_GAP = 0.4
+
+
+def build():
+    two = TwoRow("felspar_comp", COMP_TRACKS, COMP_PORTS)
+
+    # pair on the axis
+    pair = pair_row()
+    half = pair.width / 2
+    two.piece("n", pair, -half)
+
+    # grounded dummies at both ends of the pair
+    dummy = device("nfet_01v8_lvt", PAIR_FINGER, 0.15, [("vssa", "vssa", "vssa")])
+    two.piece("n", dummy, -half - DUMMY_GAP - dummy.width)
+    two.piece("n", dummy, half + DUMMY_GAP)
+    half += DUMMY_GAP + dummy.width
+    implant = (-half - mos.IMPLANT_ENCLOSURE, -mos.IMPLANT_ENCLOSURE, half + mos.IMPLANT_ENCLOSURE,
+               PAIR_FINGER + mos.IMPLANT_ENCLOSURE)
+    rect(two.cell, kit.NSDM, implant)
+    rect(two.cell, kit.LVTN, mos.grow(implant, mos.LVTN_ENCLOSURE - mos.IMPLANT_ENCLOSURE))
+
+    # precharge over the pair, mirrored
+    offset = PRECHARGE_OFFSET
+    for spec in COMP_PRECHARGE:
+        left = device(*spec)
+        right = mirror(*spec)
+        two.piece("p", left, -offset - left.width)
+        two.piece("p", right, offset)
+        offset += left.width + GAP
+
+    # latch, buffers and sr latch, mirrored
+    edge = half + GAP
+    for columns in (COMP_COLUMNS, COMP_DRIVER):
+        for n_spec, p_spec in columns:
+            driver = columns is COMP_DRIVER
+            pieces = [(line, spec) for line, spec in (("n", n_spec), ("p", p_spec)) if spec]
+            width = max(device(*spec).width for _, spec in pieces)
+            for line, spec in pieces:
+                left = device(*spec)
+                two.piece(line, left, -edge - width)
+                if not driver:
+                    two.piece(line, mirror(*spec), edge + width - left.width)
+            edge += width + GAP
+    return two.finish()
