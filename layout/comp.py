@@ -64,9 +64,10 @@ def single(kind, w, l, d, g, s, nf=1, flip=False, **options):
 
 
 class TwoRow:
-    def __init__(self, name, tracks, ports, rails=("vssa", "vdda")):
+    def __init__(self, name, tracks, ports, rails=("vssa", "vdda"), crossed=None):
         self.cell = gdstk.Cell(name)
         self.tracks = tracks
+        self.crossed = crossed or {}
         self.ports = ports
         self.rails = {"n": rails[0], "p": rails[1]}
         self.pieces = {"n": [], "p": []}
@@ -84,7 +85,7 @@ class TwoRow:
                 continue
             for bar in bars:
                 under = [i for i, g in enumerate(row.gates) if g == net
-                         and placed.finger[i][0] >= bar[0] - 0.2 and placed.finger[i][2] <= bar[2] + 0.2]
+                         and placed.finger[i][0] < bar[2] + 0.3 and placed.finger[i][2] > bar[0] - 0.3]
                 if row.gate_fingers is not None:
                     chosen = [i for i in under if i in row.gate_fingers]
                 else:
@@ -107,10 +108,28 @@ class TwoRow:
         n_top = max(p.bbox[3] for p in rows["n"])
         self.channel = n_top + CLEAR + TRACK / 2
         track_y = {}
+        shields = []
         for index, names in enumerate(self.tracks):
+            y = mos.snap(self.channel + index * PITCH)
             for net in names.split():
-                track_y[net] = mos.snap(self.channel + index * PITCH)
+                if net == self.rails["n"]:
+                    shields.append(y)
+                else:
+                    track_y[net] = y
         channel_top = self.channel + (len(self.tracks) - 1) * PITCH + TRACK / 2
+
+        # a crossed pair swaps its two tracks at the axis, so each side's wiring is the image of the other's
+        swap = {}
+        for (first, second), (near, far) in self.crossed.items():
+            low, high = sorted((track_y.pop(first), track_y.pop(second)))
+            track_y[first + "<"] = track_y[second + ">"] = low
+            track_y[first + ">"] = track_y[second + "<"] = high
+            swap[first] = swap[second] = (low, high, near, far)
+
+        def key(net, x):
+            if net in swap:
+                return net + ("<" if x < 0 else ">")
+            return net
 
         # pmos line flipped, gate bars down, diffusion tops aligned
         p_top = channel_top + CLEAR + max(row.bbox[3] for row, _ in self.pieces["p"])
@@ -124,7 +143,8 @@ class TwoRow:
         verticals = []
         spans = {}
 
-        def vertical(net, x, y_from, y_to):
+        def vertical(net, x, y_from, y_to=None):
+            net = key(net, x)
             y = track_y[net]
             box = (x - VERTICAL / 2, min(y_from, y - 0.16), x + VERTICAL / 2, max(y_from, y + 0.16))
             rect(cell, kit.MET2, box)
@@ -144,11 +164,11 @@ class TwoRow:
                     if net == self.rails[line]:
                         rail_boxes[line].append(strip)
                         continue
-                    if net not in track_y:
+                    if key(net, xc) not in track_y:
                         continue
                     edge = strip[3] if line == "n" else strip[1]
                     start = strip[1] if line == "n" else strip[3]
-                    vertical(net, xc, start, track_y[net])
+                    vertical(net, xc, start)
                     verticals[-1] = (net, union([verticals[-1][1], (strip[0], min(start, edge), strip[2],
                                                                     max(start, edge))]))
                 for net, x, bar in self._gate_points(placed):
@@ -157,8 +177,26 @@ class TwoRow:
                     pad = (x - VERTICAL / 2, yc - 0.21, x + VERTICAL / 2, yc + 0.21)
                     rect(cell, kit.MET1, pad)
                     rect(cell, kit.MET2, pad)
-                    vertical(net, x, yc, track_y[net])
+                    vertical(net, x, yc)
                     verticals[-1] = (net, union([verticals[-1][1], pad]))
+
+        # links of the crossed pairs: the lower-left net over the top by met3, the other under the bottom
+        for (first, second), (near, far) in self.crossed.items():
+            low, high, near, far = swap[first]
+            left_low = first if track_y[first + "<"] == low else second
+            other = second if left_low == first else first
+            for net, x0, y0, x1, y1, level in ((left_low, -near, low, far, high, high + PITCH),
+                                               (other, -far, high, near, low, low - PITCH)):
+                for x, y in ((x0, y0), (x1, y1)):
+                    side = key(net, x)
+                    rect(cell, kit.VIA1, (x - mos.VIA1 / 2, y - mos.VIA1 / 2, x + mos.VIA1 / 2, y + mos.VIA1 / 2))
+                    rect(cell, kit.VIA2, (x - 0.1, level - 0.1, x + 0.1, level + 0.1))
+                    box = (x - 0.14, min(y - 0.16, level - 0.185), x + 0.14, max(y + 0.16, level + 0.185))
+                    rect(cell, kit.MET2, box)
+                    verticals.append((side, box))
+                    lo, hi = spans.get(side, (x, x))
+                    spans[side] = (min(lo, x), max(hi, x))
+                rect(cell, kit.MET3, (x0 - 0.165, level - 0.165, x1 + 0.165, level + 0.165))
 
         # spacing of the verticals and the columns over the rows
         columns = []
@@ -169,7 +207,7 @@ class TwoRow:
         shapes = verticals + columns
         for i, (net_a, a) in enumerate(shapes):
             for net_b, b in shapes[i + 1:]:
-                if net_a == net_b:
+                if net_a.rstrip("<>") == net_b.rstrip("<>"):
                     continue
                 if (a[0] - MET2_SPACE < b[2] and b[0] - MET2_SPACE < a[2]
                         and a[1] - MET2_SPACE < b[3] and b[1] - MET2_SPACE < a[3]):
@@ -178,13 +216,15 @@ class TwoRow:
         # tracks
         self.track_box = {}
         for net, y in track_y.items():
+            if net == self.rails["n"]:
+                continue
             if net not in spans:
                 raise ValueError(f"track {net} has no vertical")
             low, high = spans[net]
-            if net in self.ports:
-                side = self.ports[net]
-                low = min(low, self.left) if side == "left" else low
-                high = max(high, self.right) if side == "right" else high
+            if net.rstrip("<>") in self.ports:
+                side = self.ports[net.rstrip("<>")]
+                low = min(low, self.left) if side in ("left", "both") else low
+                high = max(high, self.right) if side in ("right", "both") else high
             self.track_box[net] = rect(cell, kit.MET1, (low - 0.2, y - TRACK / 2, high + 0.2, y + TRACK / 2))
         for net_a, a in self.track_box.items():
             for net_b, b in self.track_box.items():
@@ -206,6 +246,8 @@ class TwoRow:
         ring = mos.ring(cell, inner, "p")
         self.ring = ring
         self.inner = inner
+        for y in shields:
+            rect(cell, kit.MET1, (ring[0][0], y - TRACK / 2, ring[2][2], y + TRACK / 2))
         for strip in rail_boxes["n"]:
             rect(cell, kit.MET1, (strip[0], ring[1][1], strip[2], strip[1]))
         for strip in rail_boxes["p"]:
@@ -233,11 +275,16 @@ SWAP.update({value: key for key, value in list(SWAP.items())})
 NFET = "sky130_fd_pr__nfet_01v8"
 PAIR_UNITS = "ABBABAAB"
 PAIR_FINGER = 0.5
+# wider than the other strips, so that a link with its via2 fits between two gate verticals
+PAIR_STRIP = 0.7
 
 # tracks bottom up; nets of one side only share a track with their mirror images
-COMP_TRACKS = ["tail", "inp", "inn", "drainp", "drainn", "ck", "latchp", "latchn", "setx resetx", "setn resetn",
-               "d", "db", "dx", "dout"]
-COMP_PORTS = {"inp": "left", "inn": "right", "ck": "left", "d": "left", "db": "right", "dout": "left"}
+# each pair's two tracks lie side by side between pairs of vssa shields; the inner shield of each pair
+# carries a met3 link of a crossed pair, so that the links too see the same neighbours on both sides
+COMP_TRACKS = ["tail", "vssa", "vssa", "drainp", "drainn", "vssa", "vssa", "inp", "inn", "vssa", "vssa", "latchp",
+               "latchn", "vssa", "vssa", "ck", "setx resetx", "setn resetn", "d", "db", "dx", "dout"]
+# ck runs the whole width, so that it crosses the verticals of both halves alike
+COMP_PORTS = {"inp": "left", "inn": "right", "ck": "both", "d": "left", "db": "right", "dout": "left"}
 
 
 def swapped(net):
@@ -260,12 +307,13 @@ def pair_row():
     for unit in PAIR_UNITS:
         gate, drain = ("inp", "drainp") if unit == "A" else ("inn", "drainn")
         fingers += [(gate, "tail", drain), (gate, drain, "tail")]
-    return device("nfet_01v8_lvt", PAIR_FINGER, 0.15, fingers)
+    return device("nfet_01v8_lvt", PAIR_FINGER, 0.15, fingers, strip=PAIR_STRIP)
 
 
 # left-half columns from the pair outward: (nmos fingers, pmos fingers), each (kind, w, l, fingers)
 COMP_COLUMNS = [
-    (("nfet_01v8", 1, 0.15, [("ck", "vssa", "tail")]), None),
+    (("nfet_01v8", 1, 0.15, [("ck", "vssa", "tail")]), ("pfet_01v8", 0.5, 0.15, [("ck", "vdda", "drainp")])),
+    (None, ("pfet_01v8", 1, 0.15, [("ck", "vdda", "latchp")])),
     (("nfet_01v8_lvt", 1, 0.15, [("latchn", "drainp", "latchp")]),
      ("pfet_01v8", 1, 0.15, [("latchn", "vdda", "latchp")])),
     (("nfet_01v8", 0.5, 0.15, [("latchp", "vssa", "setx")]),
@@ -276,28 +324,24 @@ COMP_COLUMNS = [
      ("pfet_01v8", 1, 0.15, [("setn", "vdda", "d"), ("db", "d", "vdda")])),
 ]
 
-# precharge devices over the pair, from the axis outward
-COMP_PRECHARGE = [
-    ("pfet_01v8", 0.5, 0.15, [("ck", "vdda", "drainp")]),
-    ("pfet_01v8", 1, 0.15, [("ck", "vdda", "latchp")]),
-]
-
 # dout driver, left end only
 COMP_DRIVER = [
     (("nfet_01v8", 0.5, 0.15, [("d", "vssa", "dx")]), ("pfet_01v8", 1, 0.15, [("d", "vdda", "dx")])),
     (("nfet_01v8", 1, 0.15, [("dx", "vssa", "dout")]), ("pfet_01v8", 2, 0.15, [("dx", "vdda", "dout")])),
 ]
 
-PRECHARGE_OFFSET = 1.0
 DUMMY_GAP = 0.4
 
 
 def build():
-    two = TwoRow("felspar_comp", COMP_TRACKS, COMP_PORTS)
-
-    # pair on the axis
+    # pair on the axis; the crossed pairs link over its tail strips, which carry no vertical up there
     pair = pair_row()
     half = pair.width / 2
+    tails = sorted(round((strip[0] + strip[2]) / 2 - half, 3) for strip, net in zip(pair.strip, pair.strips)
+                   if net == "tail")
+    links = tuple(x for x in tails if x > 0)[:2]
+    two = TwoRow("felspar_comp", COMP_TRACKS, COMP_PORTS,
+                 crossed={("drainp", "drainn"): links, ("latchp", "latchn"): links})
     two.piece("n", pair, -half)
 
     # grounded dummies at both ends of the pair
@@ -309,15 +353,6 @@ def build():
                PAIR_FINGER + mos.IMPLANT_ENCLOSURE)
     rect(two.cell, kit.NSDM, implant)
     rect(two.cell, kit.LVTN, mos.grow(implant, mos.LVTN_ENCLOSURE - mos.IMPLANT_ENCLOSURE))
-
-    # precharge over the pair, mirrored
-    offset = PRECHARGE_OFFSET
-    for spec in COMP_PRECHARGE:
-        left = device(*spec)
-        right = mirror(*spec)
-        two.piece("p", left, -offset - left.width)
-        two.piece("p", right, offset)
-        offset += left.width + GAP
 
     # latch, buffers and sr latch, mirrored
     edge = half + GAP
