@@ -18,22 +18,24 @@ cw_x2p x2p vssa 30f
 cw_x2n x2n vssa 30f
 cw_d d vssa 10f
 cw_db db vssa 10f
-cw_ck ck vssa 10f
 cw_ib1 ib1 vssa 20f
 cw_ib2 ib2 vssa 30f
 cw_vcmo vcmo vssa 40f
-cw_p1 p1 vssa 40f
-cw_p1b p1b vssa 40f
-cw_p2 p2 vssa 40f
-cw_p2b p2b vssa 40f
-cw_p1d p1d vssa 40f
-cw_p1db p1db vssa 40f
-cw_p2d p2d vssa 40f
-cw_p2db p2db vssa 40f
-cw_dp dp vssa 40f
-cw_dpb dpb vssa 40f
-cw_dn dn vssa 40f
-cw_dnb dnb vssa 40f
-cw_rsi rsi vssa 40f
-cw_rsib rsib vssa 40f
+* the clock generator's lines add the loads that its schematic held before it was drawn,
+* 50 fF across both integrators and 20 fF on ck, rsi and rsib
+cw_ck ck vssa 30f
+cw_p1 p1 vssa 90f
+cw_p1b p1b vssa 90f
+cw_p2 p2 vssa 90f
+cw_p2b p2b vssa 90f
+cw_p1d p1d vssa 90f
+cw_p1db p1db vssa 90f
+cw_p2d p2d vssa 90f
+cw_p2db p2db vssa 90f
+cw_dp dp vssa 90f
+cw_dpb dpb vssa 90f
+cw_dn dn vssa 90f
+cw_dnb dnb vssa 90f
+cw_rsi rsi vssa 60f
+cw_rsib rsib vssa 60f
 .ends felspar_mod

@@ -11,6 +11,7 @@ import gdstk
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 
+import clkgen  # noqa: E402
 import comp  # noqa: E402
 
 
@@ -21,13 +22,7 @@ def main():
     out = pathlib.Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
 
-    cells = [comp.build()]
-    try:
-        import clkgen
-        cells.append(clkgen.build())
-    except ImportError:
-        pass
-    for cell in cells:
+    for cell in (comp.build(), clkgen.build()):
         library = gdstk.Library(unit=1e-6, precision=1e-9)
         library.add(cell, *cell.dependencies(True))
         library.write_gds(out / f"{cell.name}.gds")
