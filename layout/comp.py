@@ -10,10 +10,18 @@ other strip, and every gate bar at the fingers named for it, runs a met2
 vertical into the channel and lands by via1 on the met1 track of its net. The
 tracks are given by hand, bottom up, in the cell's own table.
 
-    cell = TwoRow("felspar_comp", tracks, ports)
+    cell = TwoRow("felspar_comp", tracks, ports, crossed={("drainp", "drainn"): (near, far)})
     cell.piece("n", row, x)          # mos.Row on the NMOS line, diffusion at x
     cell.piece("p", row, x)          # mos.Row on the PMOS line, flipped
     cell.finish()                    # channel, rails, ring, well, labels
+
+A track named vssa is a shield across the whole cell, tied to the ring. A
+crossed pair takes two neighbouring tracks and swaps them at the axis: left of
+it the first net has the lower track, right of it the upper one. Each net
+crosses over by two met2 links at x = -near and far (or -far and near) and a
+met3 run on the track above the pair (the first net) or below it (the second),
+so both nets have equal lengths on every layer. ports maps a port net to the
+side its track is carried to ("left", "right" or "both").
 
 finish() refuses two verticals of different nets closer than met2 spacing.
 """
@@ -41,7 +49,7 @@ def union(boxes):
     return (min(b[0] for b in boxes), min(b[1] for b in boxes), max(b[2] for b in boxes), max(b[3] for b in boxes))
 
 
-def device(kind, w, l, fingers, strip=None, gate_fingers=None):
+def device(kind, w, l, fingers, strip=None):
     """Row of fingers given as (gate, left strip, right strip) triples that chain."""
     gates = [f[0] for f in fingers]
     strips = [fingers[0][1]] + [f[2] for f in fingers]
@@ -50,17 +58,7 @@ def device(kind, w, l, fingers, strip=None, gate_fingers=None):
             raise ValueError("fingers must share their strips")
     side = {g: "top" for g in gates if g not in strips}
     width = STRIP if strip is None and l < 0.5 else (strip or mos.STRIP)
-    row = mos.Row(kind, w, l, gates, strips, gate_side=side, bands=[], well=False, strip=width)
-    row.gate_fingers = gate_fingers
-    return row
-
-
-def single(kind, w, l, d, g, s, nf=1, flip=False, **options):
-    """One device of nf fingers, source on the left unless flip."""
-    strips = [s if index % 2 == 0 else d for index in range(nf + 1)]
-    if flip:
-        strips.reverse()
-    return device(kind, w / nf, l, [(g, a, b) for a, b in zip(strips, strips[1:])], **options)
+    return mos.Row(kind, w, l, gates, strips, gate_side=side, bands=[], well=False, strip=width)
 
 
 class TwoRow:
@@ -86,14 +84,11 @@ class TwoRow:
             for bar in bars:
                 under = [i for i, g in enumerate(row.gates) if g == net
                          and placed.finger[i][0] < bar[2] + 0.3 and placed.finger[i][2] > bar[0] - 0.3]
-                if row.gate_fingers is not None:
-                    chosen = [i for i in under if i in row.gate_fingers]
-                else:
-                    centre = (bar[0] + bar[2]) / 2
-                    distance = {i: round(abs((placed.finger[i][0] + placed.finger[i][2]) / 2 - centre), 3)
-                                for i in under}
-                    best = min(distance.values())
-                    chosen = [i for i in under if distance[i] == best]
+                centre = (bar[0] + bar[2]) / 2
+                distance = {i: round(abs((placed.finger[i][0] + placed.finger[i][2]) / 2 - centre), 3)
+                            for i in under}
+                best = min(distance.values())
+                chosen = [i for i in under if distance[i] == best]
                 for i in chosen:
                     points.append((net, (placed.finger[i][0] + placed.finger[i][2]) / 2, bar))
         return points
@@ -272,15 +267,14 @@ SWAP = {"inp": "inn", "drainp": "drainn", "latchp": "latchn", "setx": "resetx", 
         "srdmid": "srdbmid", "d": "db"}
 SWAP.update({value: key for key, value in list(SWAP.items())})
 
-NFET = "sky130_fd_pr__nfet_01v8"
 PAIR_UNITS = "ABBABAAB"
 PAIR_FINGER = 0.5
 # wider than the other strips, so that a link with its via2 fits between two gate verticals
 PAIR_STRIP = 0.7
 
-# tracks bottom up; nets of one side only share a track with their mirror images
-# each pair's two tracks lie side by side between pairs of vssa shields; the inner shield of each pair
-# carries a met3 link of a crossed pair, so that the links too see the same neighbours on both sides
+# tracks bottom up, a net of one side sharing its track with its image; each pair's two tracks lie
+# between two vssa shields a side, and the inner shield carries a crossed pair's met3 link, so that
+# the links too see the same neighbours on both sides
 COMP_TRACKS = ["tail", "vssa", "vssa", "drainp", "drainn", "vssa", "vssa", "inp", "inn", "vssa", "vssa", "latchp",
                "latchn", "vssa", "vssa", "ck", "setx resetx", "setn resetn", "d", "db", "dx", "dout"]
 # ck runs the whole width, so that it crosses the verticals of both halves alike
