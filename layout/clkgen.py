@@ -13,7 +13,7 @@ for one, two in [("p1", "p2"), ("p1b", "p2b"), ("p1d", "p2d"), ("p1db", "p2db"),
 N = "nfet_01v8"
 P = "pfet_01v8"
 
-# the widest pmos are split in two fingers to keep the row height
+# inverter pmos wider than this take two fingers
 SPLIT = 4
 
 
