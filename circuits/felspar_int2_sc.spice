@@ -42,13 +42,13 @@ xcd_n2 cdtop_n cdbot_n sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 * x1 sampling gates, x1 spans vcmo +/- 0.23 V
 * 6.7 kOhm at worst at ss -40 C, 2.1 ns against cs2
 xin_p_n csbot_p p1d x1p vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xin_p_p csbot_p p1db x1p vdda sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xin_p_p csbot_p p1db x1p vdda sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16
 xin_n_n csbot_n p1d x1n vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xin_n_p csbot_n p1db x1n vdda sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xin_n_p csbot_n p1db x1n vdda sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16
 
 * cs2 bottom plates shorted in p2, near vcmo
 xsh_n csbot_p p2d csbot_n vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsh_p csbot_p p2db csbot_n vdda sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xsh_p csbot_p p2db csbot_n vdda sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16
 
 * top plates, all near vcm
 * 1.7 kOhm at ss -40 C with body effect, enough for 0.2 pF
@@ -67,23 +67,15 @@ xcdbot_cm_n cdbot_n p1d vcm vssa sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 
 
 * references, d = 1 puts vrefp on the p side
 * pmos at vrefp 1.8 kOhm at ss -40 C with body effect, 0.2 ns against cd2
-xrefp_p cdbot_p dpb vrefp vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xrefp_p cdbot_p dpb vrefp vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 xrefn_n cdbot_n dp vrefn vssa sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrefp_n cdbot_n dnb vrefp vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xrefp_n cdbot_n dnb vrefp vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 xrefn_p cdbot_p dn vrefn vssa sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * reset, outputs shorted and summing nodes at vcm so that ci2 keeps its common-mode charge
 xrst_sum_p sump rsi vcm vssa sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xrst_sum_n sumn rsi vcm vssa sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xrst_out_n x2p rsi x2n vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xrst_out_p x2p rsib x2n vdda sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58
-
-* mim bottom plates over substrate, 0.04 fF/um2
-cw_x2p x2p vssa 8f
-cw_csbot_p csbot_p vssa 6f
-cw_cdbot_p cdbot_p vssa 2f
-cw_x2n x2n vssa 8f
-cw_csbot_n csbot_n vssa 6f
-cw_cdbot_n cdbot_n vssa 2f
+xrst_out_p x2p rsib x2n vdda sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16
 
 .ends felspar_int2_sc

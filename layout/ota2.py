@@ -45,9 +45,17 @@ class Level:
         self.region = region
         self.items = []
         self.extras = []
+        self.ties = []
 
-    def add(self, row, bands=None, columns=None, gates=None, flip=False, gap=SPACE, skip=()):
-        self.items.append((row, dict(bands or {}), dict(columns or {}), dict(gates or {}), flip, gap, set(skip)))
+    def add(self, row, bands=None, columns=None, gates=None, flip=False, gap=SPACE, skip=(), reach=0.0):
+        """reach lets band pads stand that far east of the row, and gate pads that far west."""
+        self.items.append((row, dict(bands or {}), dict(columns or {}), dict(gates or {}), flip, gap, set(skip),
+                           reach))
+        return self
+
+    def tie(self, net, direction):
+        """A net that only the ring brings into the channel on that side."""
+        self.ties.append((net, direction))
         return self
 
     def extra(self, draw):
@@ -91,6 +99,8 @@ class Stack:
     def channel_tracks(self, below, level):
         nets = {t.net for t in below["terminals"] if t.direction == "up"}
         nets |= {t.net for t in self.pending_terminals(level) if t.direction == "down"}
+        nets |= {net for net, direction in level.ties if direction == "down"}
+        nets |= {net for net, direction in below["level"].ties if direction == "up"}
         return nets
 
     def pending_terminals(self, level):
@@ -102,7 +112,10 @@ class Stack:
         x = x0
         terminals = []
         boxes = []
-        for row, bands, columns, gates, flip, gap, skip in level.items:
+        for number, (row, bands, columns, gates, flip, gap, skip, reach) in enumerate(level.items):
+            if number == 0:
+                # room for the first row's gate pads west of it
+                x += reach
             offset = row.w - row.bbox[3] if flip else row.bbox[1]
             placed = row.place(cell, x - row.bbox[0], y0 - offset, flip)
             boxes.append(placed.bbox)
@@ -110,8 +123,11 @@ class Stack:
             middle_y = (placed.diff[1] + placed.diff[3]) / 2
             for net, direction in bands.items():
                 band = placed.band[net]
-                terminals.append(Terminal(net, band[0] + 0.25, band[2] - 0.25, (band[1] + band[3]) / 2, direction,
-                                          "met2", band[3] - band[1]))
+                terminal = Terminal(net, band[0] + 0.25, band[2] - 0.25 + reach, (band[1] + band[3]) / 2,
+                                    direction, "met2", band[3] - band[1])
+                if reach:
+                    terminal.join_band = band
+                terminals.append(terminal)
             for index, direction in columns.items():
                 column = placed.column[index]
                 xc = (column[0] + column[2]) / 2
@@ -125,7 +141,7 @@ class Stack:
                     # the pad may stand anywhere over the bar's own fingers, joined to the bar on met1
                     fingers = [f for f, g in zip(placed.finger, row.gates)
                                if g == net and f[2] > bar[0] - 0.6 and f[0] < bar[2] + 0.6]
-                    low = min([bar[0] + 0.2] + [f[0] + 0.2 for f in fingers])
+                    low = min([bar[0] + 0.2 - reach] + [f[0] + 0.2 for f in fingers])
                     high = max([bar[2] - 0.2] + [f[2] - 0.2 for f in fingers])
                     if high < low:
                         low = high = (bar[0] + bar[2]) / 2
@@ -138,6 +154,9 @@ class Stack:
             terminals += more
             x = bbox[2] + SPACE
         bbox = ota.union(*boxes)
+        if level.items and level.items[-1][7]:
+            # and for the last row's band pads east of it
+            bbox = (x0, bbox[1], max(bbox[2], x - SPACE), bbox[3])
         return {"level": level, "bbox": bbox, "terminals": terminals, "rows": boxes}
 
     def route(self, ports, spine_west=None):
@@ -202,6 +221,9 @@ class Stack:
         for t in everything:
             y_track = track[(t.channel, t.net)]
             pad(cell, t.x, t.y, t.bottom, "met3", min(t.height, WIRE) if t.bottom != "met3" else WIRE)
+            band = getattr(t, "join_band", None)
+            if band:
+                rect(cell, kit.MET2, (band[0], band[1], max(band[2], t.x + WIRE / 2), band[3]))
             bar = getattr(t, "join", None)
             if bar:
                 rect(cell, kit.MET1, (min(bar[0], t.x - WIRE / 2), bar[1], max(bar[2], t.x + WIRE / 2), bar[3]))
@@ -238,6 +260,10 @@ def draw_ring(stack, levels, kind, net, into):
     cell = stack.cell
     inner = mos.grow(ota.union(*[level["bbox"] for level in levels]), 0.6, 0.5)
     sides = mos.ring(cell, inner, kind)
+    # the side's met1 may stop short of the corner, so each vertical side's met1 runs on over it
+    left, bottom, right, top = sides
+    for vertical in (left, right):
+        rect(cell, kit.MET1, (vertical[0], bottom[1], vertical[2], top[3]))
     outer = mos.grow(inner, mos.TAP_WIDTH)
     if kind == "n":
         rect(cell, kit.NWELL, mos.grow(outer, mos.WELL_ENCLOSURE))
@@ -370,16 +396,3 @@ def build():
     stack.route(ports, west)
     return cell
 
-
-if __name__ == "__main__":
-    import argparse
-    import pathlib
-    parser = argparse.ArgumentParser()
-    parser.add_argument("--out", default="build/layout")
-    args = parser.parse_args()
-    out = pathlib.Path(args.out)
-    out.mkdir(parents=True, exist_ok=True)
-    top = build()
-    library = gdstk.Library(unit=1e-6, precision=1e-9)
-    library.add(top, *top.dependencies(True))
-    library.write_gds(out / f"{top.name}.gds")
