@@ -199,7 +199,7 @@ def build():
     stack.route(ports, west)
 
     # p1b and p2b reach no device here, so they are labelled pieces of met4
-    x = west - 1.0 - len(stack.spine) * ota2.PITCH - 2.0
+    x = west - 1.0 - len(stack.spine) * ota2.SPINE_PITCH - 2.0
     for index, net in enumerate(("p1b", "p2b")):
         box = (x, index * 2.0, x + 1.0, index * 2.0 + 1.0)
         rect(cell, kit.MET4, box)

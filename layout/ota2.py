@@ -9,9 +9,19 @@ import ota
 
 # met3 risers and met4 tracks, on one pitch
 PITCH = 0.8
+SPINE_PITCH = 1.6
 WIRE = 0.4
 SPACE = 0.6
 REGION_GAP = 3.6
+
+# tracks and spines run in this order, the two halves mirrored about cmc and fenced by the supplies,
+# because a coupling from one output alone into cmc, crbp or crbn turns differential swing into common mode
+ORDER = ["vssa", "outp", "srcp", "foldp", "inp", "crtp", "crbp", "cmc", "crbn", "crtn", "inn", "foldn", "srcn",
+         "outn", "vdda"]
+
+
+def order(net):
+    return (ORDER.index(net), "") if net in ORDER else (len(ORDER), net)
 
 
 def rect(cell, layer, box):
@@ -73,12 +83,6 @@ class Stack:
 
     def __init__(self, cell):
         self.cell = cell
-        self.levels = []
-        self.regions = {}
-        self.ports = []
-
-    def region(self, name, kind, net, well=None):
-        self.regions[name] = {"kind": kind, "net": net, "well": well, "boxes": []}
 
     def place(self, levels, x0=0.0):
         cell = self.cell
@@ -201,7 +205,7 @@ class Stack:
         # tracks: one a net in each channel
         track = {}
         for number, (low, high) in enumerate(channels):
-            nets = sorted({t.net for t in everything if t.channel == number})
+            nets = sorted({t.net for t in everything if t.channel == number}, key=order)
             if len(nets) * PITCH + 1.2 > high - low + 1e-6:
                 raise ValueError(f"channel {number} holds {len(nets)} tracks")
             start = low + (high - low - (len(nets) - 1) * PITCH) / 2
@@ -214,9 +218,9 @@ class Stack:
             channel_sets.setdefault(net, []).append(number)
         west = min(level["bbox"][0] for level in levels) if spine_west is None else spine_west
         spine = {}
-        for net in sorted(channel_sets):
+        for net in sorted(channel_sets, key=order, reverse=True):
             if len(channel_sets[net]) > 1:
-                spine[net] = mos.snap(west - 1.0 - len(spine) * PITCH)
+                spine[net] = mos.snap(west - 1.0 - len(spine) * SPINE_PITCH)
 
         for t in everything:
             y_track = track[(t.channel, t.net)]
