@@ -22,9 +22,9 @@ xinp foldn inp tail tail sky130_fd_pr__pfet_01v8_lvt w=56 l=0.5 nf=4 ad=8.12 as=
 xinn foldp inn tail tail sky130_fd_pr__pfet_01v8_lvt w=56 l=0.5 nf=4 ad=8.12 as=12.18 pd=57.16 ps=85.74
 
 * fold sinks, 25 uA
-* gm/ID about 8, L of 2 for gain, four fingers for a common-centroid ABBA row
-xsinkp foldp cmc vssa vssa sky130_fd_pr__nfet_01v8 w=6 l=2 nf=4 ad=0.87 as=1.305 pd=7.16 ps=10.74
-xsinkn foldn cmc vssa vssa sky130_fd_pr__nfet_01v8 w=6 l=2 nf=4 ad=0.87 as=1.305 pd=7.16 ps=10.74
+* gm/ID about 8, L of 2 for gain
+xsinkp foldp cmc vssa vssa sky130_fd_pr__nfet_01v8 w=6 l=2 nf=5 ad=1.044 as=1.044 pd=8.94 ps=8.94
+xsinkn foldn cmc vssa vssa sky130_fd_pr__nfet_01v8 w=6 l=2 nf=5 ad=1.044 as=1.044 pd=8.94 ps=8.94
 
 * nmos cascodes, 12.5 uA
 * gm/ID about 12, L of 1 for gain, still 80 degrees of hold-phase margin

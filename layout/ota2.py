@@ -305,6 +305,17 @@ def cap_level(units):
     return draw
 
 
+def interleaved(order, nets, rail):
+    """Strips for fingers in the given order of two devices with five fingers each, drains shared in pairs.
+
+    The row starts and ends on a drain strip, so its dummies are separate diffusions.
+    """
+    strips = [order[0]]
+    for index in range(1, len(order) + 1):
+        strips.append(rail if index % 2 else order[index - 1] if index < len(order) else order[-1])
+    return [nets.get(strip, strip) for strip in strips]
+
+
 def cmfb_rows(kind_n, kind_p):
     """Transmission-gate rows of the cmfb: strips on one 0.8 um pitch in both polarities."""
     rows = {}
@@ -342,10 +353,16 @@ def build():
         cascodes.add(mos.transistor(nmos, 10, 1, 4, d=out, g="vbnc", s=fold, bands=[fold, out]),
                      bands={out: "down", fold: "up"}, gap=1.0)
 
+    # sinks keep the 1.2 um finger of the vbn diode, because the kit bins its models by width; with three
+    # nets a band no longer fits such a finger, so every strip rises on its own
     sinks = Level("s")
-    sink_row = ota.interdigitated(nmos, 1.5, 2, {"A": "foldp", "B": "foldn"}, ota.unit_pattern(4), "vssa", "cmc",
-                                  bands=["vssa", "foldp", "foldn"])
-    sinks.add(sink_row, bands={"foldp": "down", "foldn": "down", "vssa": "up"}, skip={"vssa"})
+    sink_strips = interleaved("ABBAABBAAB", {"A": "foldp", "B": "foldn"}, "vssa")
+    sink_dummy = mos.Row(nmos, 1.2, 2, ["vssa"], ["vssa", "vssa"], bands=[])
+    sink_row = mos.Row(nmos, 1.2, 2, ["cmc"] * 10, sink_strips, bands=[])
+    columns = {index: "up" if net == "vssa" else "down" for index, net in enumerate(sink_strips)}
+    sinks.add(sink_dummy, columns={0: "up", 1: "up"}, gap=0.4, skip={"vssa"})
+    sinks.add(sink_row, columns=columns, gap=0.4)
+    sinks.add(sink_dummy, columns={0: "up", 1: "up"}, skip={"vssa"})
 
     # input quad in its own well on the tail
     lower, _ = ota.pair_row(pmos, 14, 0.5, 2, ("inn", "foldp"), ("inp", "foldn"), "top")
@@ -364,10 +381,7 @@ def build():
     sources = Level("v")
     dummy = mos.Row(pmos, 1.6, 1, ["vdda"], ["vdda", "vdda"], bands=["vdda"], well=False)
     order = "ABBAABBAAB"
-    strips = ["A"]
-    for index in range(1, len(order) + 1):
-        strips.append("vdda" if index % 2 else order[index - 1] if index < len(order) else order[-1])
-    strips = [{"A": "srcp", "B": "srcn"}.get(s, s) for s in strips]
+    strips = interleaved(order, {"A": "srcp", "B": "srcn"}, "vdda")
     sources.add(dummy, bands={"vdda": "down"}, gap=0.4, skip={"vdda"})
     sources.add(mos.Row(pmos, 1.6, 1, ["ib"] * len(order), strips, bands=["vdda", "srcp", "srcn"], well=False),
                 bands={"vdda": "down", "srcp": "up", "srcn": "up"}, gap=0.4)
