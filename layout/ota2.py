@@ -279,7 +279,7 @@ def draw_ring(stack, levels, kind, net, into):
 
 
 def cap_level(units):
-    """Draws (name, top net, bottom net) units of 5x5 um in a row; both plates exit below."""
+    """Draws (top net, bottom net) units of 5x5 um in a row; both plates exit below."""
     def draw(cell, x, y):
         unit = mim.unit(5, 5)
         terminals = []
