@@ -1,12 +1,13 @@
 PYTHON ?= python3
 CONFIG := signoff/felspar_loop.toml
 # one analog configuration a drawn block, each holding one row on that block alone
-BLOCK_CONFIGS := signoff/felspar_int1.toml signoff/felspar_comp.toml signoff/felspar_clkgen.toml \
+BLOCK_CONFIGS := signoff/felspar_int1.toml signoff/felspar_int2.toml signoff/felspar_comp.toml signoff/felspar_clkgen.toml \
 	signoff/felspar_bias.toml
 INT1_LAYOUT := build/layout/felspar_ota.gds build/layout/felspar_int1_sc.gds
+INT2_LAYOUT := build/layout/felspar_ota2.gds build/layout/felspar_int2_sc.gds
 COMP_LAYOUT := build/layout/felspar_comp.gds build/layout/felspar_clkgen.gds
 BIAS_LAYOUT := build/layout/felspar_bias.gds
-LAYOUT := $(INT1_LAYOUT) $(COMP_LAYOUT) $(BIAS_LAYOUT)
+LAYOUT := $(INT1_LAYOUT) $(INT2_LAYOUT) $(COMP_LAYOUT) $(BIAS_LAYOUT)
 
 .PHONY: sim test deps layout plots tables cases crossings sinc3 flow records budget
 
@@ -28,6 +29,9 @@ layout: $(LAYOUT)
 
 $(INT1_LAYOUT) &: layout/*.py
 	$(PYTHON) layout/felspar_int1.py --out build/layout
+
+$(INT2_LAYOUT) &: layout/*.py
+	$(PYTHON) layout/felspar_int2.py --out build/layout
 
 $(COMP_LAYOUT) &: layout/*.py
 	$(PYTHON) layout/felspar_comp.py --out build/layout
