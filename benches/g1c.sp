@@ -35,6 +35,7 @@ vrst rst 0 pwl(0 {vdd} {8.25*tclk} {vdd} {8.25*tclk + 1n} 0)
 
 xbias iref mode ib1 ib2 vcmo vdda vssa felspar_bias
 xclk clk rst vssa vdda p1 p1b p2 p2b p1d p1db p2d p2db ck dp dpb dn dnb rsi rsib vdda vssa felspar_clkgen
+.include benches/clock_lines.inc
 xint1 inp inn vrefp vrefn vcm vcmo ib1 x1p x1n x2p x2n rsi rsib p1 p1b p2 p2b p1d p1db p2d p2db dp dpb dn dnb vdda vssa felspar_int1
 
 * x2 at +0.5, 0 and -0.5 V differential, stepped in the middle of p2 while the t network's
@@ -74,7 +75,8 @@ xib2 ib2 ib2 vdda vdda sky130_fd_pr__pfet_01v8_lvt w=3.2 l=1 ad=0.928 as=0.928 p
 
 * the drift is under 1 mV a clock on outputs near 0.9 V, so the tolerance is tightened;
 * 1e-5 moved g1c by less than 0.1% and took six times as long
-.options reltol=1e-4
+* KLU in place of Sparse 1.3 takes a fifth off the CPU time of the extracted modulator
+.options reltol=1e-4 klu
 
 .control
 set num_threads=1

@@ -27,7 +27,8 @@ cdout dout 0 10f
 xdut vdda 0 inp inn vrefp vrefn vcm iref clk mode rst dout felspar_mod
 
 * as in loop_fast, the comparator's fast regeneration needs the tighter reltol
-.options reltol=1e-4
+* KLU in place of Sparse 1.3 takes a fifth off the CPU time of the extracted modulator
+.options reltol=1e-4 klu
 
 * reset to clock 8, settling to clock 24, then the bits read at rising edges 25 to 184; the count
 * of 160 is a multiple of ten, so an ideal +0.4 stream gives exactly 0.7 (post: --skip 25 --count 160)

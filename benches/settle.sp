@@ -67,6 +67,7 @@ rdb dbsrc db 100
 
 xbias iref mode ib1 ib2 vcmo vdda vssa felspar_bias
 xclk clk rst d db p1 p1b p2 p2b p1d p1db p2d p2db ck dp dpb dn dnb rsi rsib vdda vssa felspar_clkgen
+.include benches/clock_lines.inc
 xint1 inp inn vrefp vrefn vcm vcmo ib1 x1p x1n x2p x2n rsi rsib p1 p1b p2 p2b p1d p1db p2d p2db dp dpb dn dnb vdda vssa felspar_int1
 
 * x2 held at zero by its bench sources, second-integrator sampling capacitors as the load
@@ -80,7 +81,8 @@ vsumn2 sumn2 vcm 0
 xib2 ib2 ib2 vdda vdda sky130_fd_pr__pfet_01v8_lvt w=3.2 l=1 ad=0.928 as=0.928 pd=6.98 ps=6.98
 
 * the 0.25 mV band is below the default tolerance on 0.8 V nodes
-.options reltol=1e-4
+* KLU in place of Sparse 1.3 takes a fifth off the CPU time of the extracted modulator
+.options reltol=1e-4 klu
 
 .control
 set num_threads=1

@@ -26,6 +26,9 @@ xdut vdda 0 inp inn vrefp vrefn vcm iref clk mode rst dout felspar_mod
 * integrator outputs start at a rail; the operating point holds them there
 .ic v(xdut.x1p)={rail} v(xdut.x1n)={rail} v(xdut.x2p)={rail} v(xdut.x2n)={rail}
 
+* KLU in place of Sparse 1.3 takes a fifth off the CPU time of the extracted modulator
+.options klu
+
 .control
 set num_threads=1
 save v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n)

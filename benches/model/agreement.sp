@@ -45,7 +45,8 @@ xdut vdda 0 inp inn vrefp vrefn vcm iref clk mode rst dout felspar_mod
 
 * the comparator's latch regenerates in tens of ps; at the default reltol the step control
 * lets it resolve large inputs the wrong way
-.options reltol=1e-4
+* KLU in place of Sparse 1.3 takes a fifth off the CPU time of the extracted modulator
+.options reltol=1e-4 klu
 
 .control
 set num_threads=1

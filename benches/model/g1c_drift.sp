@@ -35,6 +35,7 @@ vrst rst 0 pwl(0 {vdd} {(resets + 0.25)*tclk} {vdd} {(resets + 0.25)*tclk + 1n} 
 
 xbias iref mode ib1 ib2 vcmo vdda vssa felspar_bias
 xclk clk rst vssa vdda p1 p1b p2 p2b p1d p1db p2d p2db ck dp dpb dn dnb rsi rsib vdda vssa felspar_clkgen
+.include @ROOT@/benches/clock_lines.inc
 xint1 inp inn vrefp vrefn vcm vcmo ib1 x1p x1n x2p x2n rsi rsib p1 p1b p2 p2b p1d p1db p2d p2db dp dpb dn dnb vdda vssa felspar_int1
 
 * x2 at +0.5, 0 and -0.5 V differential, stepped in the middle of p2 while the t network's

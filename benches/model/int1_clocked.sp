@@ -36,6 +36,7 @@ rx2n x2nsrc x2n 100
 
 xbias iref mode ib1 ib2 vcmo vdda vssa felspar_bias
 xclk clk rst d db p1 p1b p2 p2b p1d p1db p2d p2db ck dp dpb dn dnb rsi rsib vdda vssa felspar_clkgen
+.include @ROOT@/benches/clock_lines.inc
 xint1 inp inn vrefp vrefn vcm vcmo ib1 x1p x1n x2p x2n rsi rsib p1 p1b p2 p2b p1d p1db p2d p2db dp dpb dn dnb vdda vssa felspar_int1
 
 * the comparator decides on x1, which closes a first-order loop and keeps x1 inside its swing
