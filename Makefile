@@ -67,10 +67,11 @@ BUDGET_MODE ?= 0
 budget: deps layout
 	signoff sim sweeps/records.toml model_budget --corner $(BUDGET_CORNER) --at mode=$(BUDGET_MODE) -j 1 --out $(RECORDS_OUT)/budget
 
-# the datasheets' pictures: the drawn first integrator, and the curves of `make records`
+# the datasheets' pictures: the drawn first integrator, every drawn cell, and the curves of `make records`
 plots: layout
 	$(PYTHON) -m pip install -q --disable-pip-version-check matplotlib
 	$(PYTHON) tools/plot_layout.py
+	$(PYTHON) tools/plot_layout.py --sheet
 	$(PYTHON) tools/plot_datasheet.py $(RECORDS_OUT)/amplitude
 
 # corner crossings outside CI (make -j2 crossings); a failed run does not stop the others, and
