@@ -213,6 +213,125 @@ Large summing-node and x1 parasitics.
   ring put 227 fF to ground on each x1 node. The columns are now paired and the straps narrowed, which
   gives 32 fF between the summing nodes and 169 fF from each x1 node to ground.
 
+Second integrator layout (felspar_ota2, felspar_int2_sc)
+--------------------------------------------------------
+
+Figures are from ``signoff sim signoff/felspar_loop.toml`` runs of the startup and pm_int2 benches made
+while drawing on 2026-12-24, and from ngspice runs of copies of their decks with the extracted
+capacitors edited.
+
+Second integrator's output common mode 30 and 70 mV off after startup.
+  With both cells first extracted, startup_int2 read 30.2 mV in fast mode and 69.7 mV in slow mode at
+  tt. With the OTA alone extracted it was 51.2 mV, and with the capacitor array alone 4.2 mV. Copies
+  of the deck with the OTA's extracted capacitors edited gave 4.5 mV without them, 5.6 mV with only
+  the capacitors to the supplies, and 5.5 mV without the couplings to cmc, crbp, crbn, crtp and crtn.
+  The routing spines lay in alphabetical order, so crbp ran beside crtn with 13.5 fF between them. In
+  the hold phase that couples cmc to outn alone, and the CMFB turned differential swing into common
+  mode. Tracks and spines now run in an order mirrored about cmc, fenced by the supplies, on a 1.6 µm
+  spine pitch. cmc, crbp and crbn couple 23.2 fF to each output side, and startup_int2 reads 0.47 to
+  2.87 mV at the four corners.
+
+Second OTA's held output common mode 7 to 10 mV off with 1.5 µm sink fingers.
+  The sinks were first drawn as four 1.5 µm fingers, so that three met2 bands fit an ABBA row.
+  pm_int2 then printed cm_out_error_mv of 7.35 at tt and 10.36 at ss_cold in fast mode. The vbn
+  diode has a 1.2 µm finger and the kit bins its models by width, so the CMFB reference no longer
+  matched the sinks. The sinks are five 1.2 µm fingers again, ABBAABBAAB with a riser on every strip,
+  and the error is 1.0 to 3.4 mV.
+
+Magic DRC errors under via4 on the capacitor top plates.
+  via4 placed over a unit's via3 array gave 80 errors "MiM cap contact width < 0.32um". Each via4 now
+  stands on a met4 tab of the top plate beside its capm.
+
+Metal1 spacing at a tap ring's corners.
+  For some ring heights the met1 of ``mos.ring``'s vertical side stopped 15 nm short of the horizontal
+  side's met1. The second integrator's rings draw each vertical side's met1 on over both corners.
+
+LVS shorts of switch gates to the tap rings.
+  The gate pads of the first switch in a level stood west of the row, under the ring (rsi, p1d and dn
+  shorted to the substrate, p1db to vdda). The first row of a level is now set in by the pads' reach.
+
+lvtn spacing between the source row and its dummies.
+  A 0.3 µm gap left the lvtn layers 0.3 µm apart against 0.38 µm. The gap is 0.4 µm.
+
+Cs2's bottom plates couple to both top-plate nets.
+  Each csbot net couples about 17 fF to each of cstop_p and cstop_n through the array's wiring, so the
+  g1c bench, which reads Cs2 single-ended, reads c1 of 0.806 to 0.825 against about 0.75 on the
+  schematic. In the differential loop the two couplings nearly cancel (17.7 against 16.9 fF). The g1
+  row holds at 7.98e-4 to 8.60e-4. Shielding the bottom-plate wiring from the top plates is left open.
+
+Comparator layout (felspar_comp)
+--------------------------------
+
+Figures are from ``signoff extract`` and from ``signoff sim signoff/felspar_comp.toml comp --corner tt
+--at mode=1`` runs made while drawing on 2026-12-24, with the clock generator on its schematic.
+
+Wrong decisions on 1 mV inputs after extraction.
+  The first drawing gave every net one met1 track across the channel, with ck beside latchp and
+  drainn. Extraction put 3.7 fF between ck and latchp against 1.1 fF to latchn, and the comparator
+  gave one decision for both signs (8 of 16, no DOUT edge). It decided correctly at 5 mV. The same
+  run with the coupling capacitances left out of the extracted netlist, or only those to ck, gave 16
+  of 16.
+
+Latch balanced, drains not.
+  Each pair's tracks were then put side by side between vssa shields. The latch nodes came within
+  0.09 fF of each other, but drainn kept 0.45 fF more than drainp, because the input gate verticals
+  run beside the drain columns to tracks one pitch apart. The bench still gave 8 of 16.
+
+Mirrored wiring.
+  The drain and latch pairs now swap tracks at the axis, joined by met3 links over the inner shields,
+  so each half's wiring is the other's mirror image. ck runs the whole width. The extracted drains
+  carry 12.874 and 12.863 fF, the latch nodes 18.732 and 18.744 fF, and the bench gives 16 of 16 at
+  every corner. The planted fault comp_latch_beside_ck draws the first slip again.
+
+Implant gaps at the pair's dummies.
+  Dummies 0.4 µm from the pair left nsdm and lvtn gaps under 0.38 µm (nsdm.1, lvtn.2). One implant
+  now bridges the pair and its dummies.
+
+Via1 outside two-finger gate bars.
+  A gate via at a finger's centre fell outside the narrower met1 bar of a two-finger span (via.4a).
+  Every gate via now has its own met1 pad.
+
+Clock generator layout (felspar_clkgen)
+---------------------------------------
+
+Phase gaps and delays longer than on the schematic.
+  With both cells extracted (``signoff sim signoff/felspar_loop.toml clkgen``, 2026-12-24) the
+  non-overlap is 6.74 ns at tt and 9.52 ns at ss_cold, against 4.28 and 5.86 ns on the schematic
+  without its wire loads. The phase delay is 2.08 ns against 1.10 ns at tt. The internal nodes carry
+  8 to 20 fF of wiring each, 370.5 fF in all, and the short-gate devices have 0.66 µm strips that
+  leave room for the gate vias. Packing the channel into 13 tracks in place of 23 gave 336 fF and
+  6.42 ns at tt, and hit met1.2 at the ring corners, so it was not kept. Every row holds, and
+  settle_fast stays at 69.15 ns at ss_cold.
+
+Line loads lost by the benches that place the clock generator alone.
+  The 50 fF estimates of the lines across both integrators (20 fF on ck, rsi and rsib) sat inside
+  the clock generator's schematic, where LVS refuses them. They moved to felspar_mod, which now holds
+  90 fF on each line. The settling, g1c and model-fit benches place the clock generator without
+  felspar_mod and had lost the estimate, so each now includes the same 50 and 20 fF loads.
+
+Bias layout (felspar_bias)
+--------------------------
+
+Ring corners.
+  The first drawing failed met1 spacing in both decks at the corners of its substrate ring (Magic: 46
+  of met1.2, KLayout: 4 of m1.2, ``signoff run signoff/felspar_bias.toml --only drc``, 2026-12-24).
+  At this ring's size the met1 of a vertical side, which follows its licon column, stops 0.03 µm short
+  of the horizontal side's met1. A first fill of 1.5 µm left a 0.04 µm gap to the via1 pad that ties
+  the end dummy's band to the ring. Each corner now gets a met1 fill 0.32 µm wide and 2 µm long down
+  the vertical side, which clears both decks.
+
+CPU time of the extracted modulator
+-----------------------------------
+
+Extraction made the full-modulator transients two thirds slower.
+  loop_fast at tt took 992 s with the first integrator extracted, 1,311 s with the second integrator
+  extracted too, and 1,654 s with every cell extracted (``signoff sim`` under ``/usr/bin/time``,
+  2026-12-24, on a machine shared with up to six other runs). The number of time points did not
+  change. Leaving out the extracted capacitors of the two second-integrator cells from a 40-clock copy
+  of the deck took its time from 164 to 122 s, so the cost is in the denser matrix rather than in the
+  extra transistors. The large transient benches now select KLU, which gave 1,296 s with every cell
+  extracted and the same ones density and supply current (0.69922, 0.7837 mA) as Sparse 1.3.
+
 Testbench faults
 ----------------
 
