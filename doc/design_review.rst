@@ -171,8 +171,11 @@ says what is not covered yet. Rows are those of ``signoff/felspar_loop.toml`` un
      - The crossings document came from the schematic before the layout and before the first OTA's
        finger change.
      - moderate
-     - The crossings are to be rerun on the extracted design once every cell is drawn.
-     - Not yet covered. The open item ``crossings_extracted`` stands in ``signoff/pending``.
+     - The crossings were rerun with every cell drawn and extracted, at the two crossings left now
+       that ff_hot_low is a sign-off corner, and every figure was recorded.
+     - ``make -j2 crossings`` on commit 40dbcfa (2026-12-24), recorded in the crossings document:
+       every figure meets its row at ss_cold_fastpass and ff_hot_slowpass. The loop, model and
+       mismatch benches were not run at the crossings.
    * - E5
      - At ff, 1.62 V and 85 C the first OTA's gain at the swing end was 32.3 dB in fast mode and the
        model's g1 gain 1.79 dB in slow mode, because the fold nodes sat highest against the lowest
