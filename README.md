@@ -13,10 +13,9 @@ selects the speed. Both speeds oversample by 64 from one VDDA of 1.62 to 1.98 V 
 | fast | 1 | 5.12 MHz | 40 kHz | 80 kS/s | full |
 | slow | 0 | 1.28 MHz | 10 kHz | 20 kS/s | one quarter |
 
-The modulator is held as transistors, with the first integrator's two cells (felspar_ota and
-felspar_int1_sc) drawn by a gdstk script, checked in Magic and KLayout, matched by netgen and
-simulated from their extracted netlist in every bench that holds them. The other blocks are
-simulated from schematics with junction areas and estimated wire loads. A real-number
+The modulator is held as transistors. Each of its seven leaf cells is drawn by a gdstk script,
+checked in Magic and KLayout, matched by netgen and simulated from its extracted netlist in every
+bench, so only the wires between cells remain estimates. A real-number
 SystemVerilog model of the loop runs in Verilator with its parameters fitted at each corner and mode
 from block runs of those netlists, and carries the SNDR rows. The sinc3 decimator (rtl/felspar_sinc3.sv)
 is checked around the model and routed through the kit's stock OpenROAD flow. Each mode has a
@@ -147,23 +146,32 @@ Their rerun on the extracted design stands in the open items.
 
 ## Layout
 
-The first integrator's two leaf cells are drawn by `layout/felspar_int1.py`, which also writes a
-parent that places them side by side for the picture (`make plots` draws doc/felspar_int1_layout.png
-with tools/plot_layout.py). The GDS goes to build/layout and is never committed.
+Each block is drawn by its script under `layout/` (`felspar_int1.py`, `felspar_int2.py`,
+`felspar_comp.py` for the comparator and the clock generator, and `felspar_bias.py`), which reuse
+`mos.py`, `mim.py`, `res.py` and `kit.py`. `make layout` draws them all to build/layout, and the GDS is
+never committed. `make plots` draws every cell on one sheet (doc/felspar_cells_layout.png) and the
+first integrator's parent (doc/felspar_int1_layout.png) with tools/plot_layout.py. Each block has a
+configuration of kind analog in `signoff/`, with Magic and KLayout DRC, the LVS match, the extraction
+and one row on that block alone.
 
-| Cell | Area | Extracted wiring capacitance | Contents |
-| --- | --- | --- | --- |
-| felspar_ota | 15,026 µm² | 1,729 fF | common-centroid input quad with dummies in its own n-well on tail, fold sinks of 268.8/5 µm in four interdigitated (ABBA) rows with the fold bands swapped on alternate rows and sources interdigitated with dummies, substrate ring on vssa, CMFB capacitors and switches; the extracted transistor count was not taken again after the sinks were redrawn |
-| felspar_int1_sc | 68,738 µm² (357.6 × 192.2 µm) | 2,927 fF | Cs1 and Ci1 as 28 mirrored columns of 10 × 10 µm units in a ring of 70 dummies, the T network's 5 × 5 µm units in a row over dummies, two switch rows with their clock buses |
+| Cell | Configuration and its row | Area | Extracted wiring capacitance | Transistors | Matching |
+| --- | --- | --- | --- | --- | --- |
+| felspar_ota | felspar_int1, settle_fast | 15,026 µm² | 1,729 fF | 192 | common-centroid input quad with dummies in its own n-well on tail, fold sinks in four interdigitated (ABBA) rows with the fold bands swapped on alternate rows, sources interdigitated with dummies, CMFB capacitors and switches |
+| felspar_int1_sc | felspar_int1, settle_fast | 68,738 µm² | 2,927 fF | 44 | Cs1 and Ci1 as 28 mirrored columns of 10 × 10 µm units in a ring of 70 dummies, the T network's 5 × 5 µm units in a row over dummies |
+| felspar_ota2 | felspar_int2, pm_int2_drawn | 7,116 µm² | 495 fF | 87 | input quad common-centroid with dummies, sinks and sources interdigitated (ABBAABBAAB) with dummies, tracks mirrored about the CMFB node, the sixteen CMFB switches and four CMFB capacitors |
+| felspar_int2_sc | felspar_int2, pm_int2_drawn | 13,369 µm² | 773 fF | 30 | Cs2, Cd2 and Ci2 (5 × 5 µm units) in one 8 × 4 point-symmetric array inside a ring of dummies |
+| felspar_comp | felspar_comp, comp_dout_delay | 1,065 µm² | 161 fF | 48 | input pair common-centroid (ABBABAAB) with dummies, latch mirrored about the cell's axis, drain and latch tracks crossed at the axis so that both halves' wiring is one mirror image |
+| felspar_clkgen | felspar_clkgen, clk_nonoverlap | 2,578 µm² | 371 fF | 90 | phase 2's path the mirror image of phase 1's |
+| felspar_bias | felspar_bias, bias_ib1 | 8,053 µm² | 544 fF | 90 | mirror of 16 identical self-cascode units in two rows, mirrored through the array's centre, with dummies at the row ends; four divider strips of high_po between dummy strips; VCMO bypass of four 20 × 20 µm MIM units |
 
-Areas and wiring capacitance are from the CI run of 2026-12-24 (`signoff run
-signoff/felspar_int1.toml`, clean clone of commit d6ba966). Magic extracts each finger as a
-transistor of its own, and their number sets the CPU time of every bench that holds the OTA, so its
-sinks and cascodes are drawn with few, wide fingers (see the design failures document). The middle
-nodes of the T network carried 9 fF to ground each in the extraction of 2026-12-23, and the T row is
-drawn as it was then. Magic adds about 9.4 fF between the plates
-of every 10 × 10 µm unit on top of the kit's own edge term, so each extracted capacitor reads 4.5 to
-5% high. Cs1 and Ci1 scale alike, so b1 and a1 keep their ratio.
+Areas and wiring capacitance are those of `signoff run` on each block's configuration in the CI run
+named under Results. Transistors are the MOSFETs of the extracted netlist that every bench simulates,
+one a finger, shorted dummies included. Every cell has a substrate ring on vssa and every port
+labelled on metal in the top cell. Magic adds about 9.4 fF between the plates of every 10 × 10 µm
+unit on top of the kit's own edge term, so each extracted capacitor of the first array reads 4.5 to
+5% high. Cs1 and Ci1 scale alike, so b1 and a1 keep their ratio. The second array's wiring couples
+each Cs2 bottom plate about 17 fF to both top-plate nets, which the g1c bench, reading Cs2
+single-ended, sees as a c1 of 0.81 to 0.82 (see the design failures document).
 
 ## Blocks
 
@@ -172,12 +180,12 @@ of every 10 × 10 µm unit on top of the kit's own edge term, so each extracted 
 | felspar_ota | circuits/felspar_ota.spice | first OTA, fully differential folded cascode, pfet_01v8_lvt pair, SC CMFB (drawn) |
 | felspar_int1_sc | circuits/felspar_int1_sc.spice | Cs1, Ci1, bottom-plate switches, g1 T network, reset switches (drawn) |
 | felspar_int1 | circuits/felspar_int1.spice | first integrator (parent, with the wires between its cells) |
-| felspar_ota2 | circuits/felspar_ota2.spice | second OTA, same topology at lower bias |
-| felspar_int2_sc | circuits/felspar_int2_sc.spice | Cs2, Cd2, Ci2, switches, reset switches |
+| felspar_ota2 | circuits/felspar_ota2.spice | second OTA, same topology at lower bias (drawn) |
+| felspar_int2_sc | circuits/felspar_int2_sc.spice | Cs2, Cd2, Ci2, switches, reset switches (drawn) |
 | felspar_int2 | circuits/felspar_int2.spice | second integrator (parent) |
-| felspar_comp | circuits/felspar_comp.spice | StrongARM comparator, SR latch, DOUT driver |
-| felspar_clkgen | circuits/felspar_clkgen.spice | non-overlapping and delayed phases, CK, DP, DN, buffered RST |
-| felspar_bias | circuits/felspar_bias.spice | IREF mirror with the 4:1 MODE switch, VCMO divider |
+| felspar_comp | circuits/felspar_comp.spice | StrongARM comparator, SR latch, DOUT driver (drawn) |
+| felspar_clkgen | circuits/felspar_clkgen.spice | non-overlapping and delayed phases, CK, DP, DN, buffered RST (drawn) |
+| felspar_bias | circuits/felspar_bias.spice | IREF mirror with the 4:1 MODE switch, VCMO divider (drawn) |
 | felspar_mod | circuits/felspar_mod.spice | the modulator |
 | felspar_mod (model) | model/felspar_mod.sv | real-number model of the loop for Verilator, with model/felspar_mod_tb.cpp as its harness, model/fit.py fitting its parameters and model/bench.py running the model and agreement benches |
 | felspar_sinc3 | rtl/felspar_sinc3.sv | sinc3 decimator by 64, 20-bit registers, on sky130_fd_sc_hd |
@@ -209,19 +217,20 @@ failure stands in `signoff/pending`.
 | Command | What it does |
 | --- | --- |
 | `make sim` | installs the Python packages, draws the layout and runs loop_fast at the typical corner |
-| `make test` | installs the Python packages, draws the layout, runs pytest on the ones-density, spectrum, fit and overload-recovery measurements, prints the open items of `signoff/pending`, then runs `signoff run` on `signoff/felspar_int1.toml` and `signoff/felspar_loop.toml` whole |
+| `make test` | installs the Python packages, draws the layout, runs pytest on the ones-density, spectrum, fit and overload-recovery measurements, prints the open items of `signoff/pending`, then runs `signoff run` whole on each block's configuration (`signoff/felspar_int1.toml`, `felspar_int2.toml`, `felspar_comp.toml`, `felspar_clkgen.toml`, `felspar_bias.toml`) and on `signoff/felspar_loop.toml` |
 | `make sinc3`, `make flow` | the decimator's benches, and its routed flow, one run each |
 | `make records` | the model's long records and the transistor overload run, outside CI, recorded in the long-records document |
 | `make crossings` | the corner crossings, outside CI, recorded in the crossings document |
-| `make plots` | the picture of the drawn first integrator, and the datasheets' curves from `make records` |
+| `make plots` | the pictures of the drawn cells, and the datasheets' curves from `make records` |
 
 CI runs `.ci/run`, which installs what it uses and then runs `make test`.
 
-Four faults are planted as patches that signoff applies to a copy of the project:
+Five faults are planted as patches that signoff applies to a copy of the project:
 
 | Patch | Slip | Row that must catch it |
 | --- | --- | --- |
 | tests/faults/ota2_cmfb_reference_swapped.patch | VCMO and the nominal bias swapped on one of the second OTA's CMFB reference capacitors | startup_int2 |
 | tests/faults/tmid_routed_in_poly.patch | the T network's middle node tmid_p strapped in a wide poly run over the field, about 200 fF to ground | g1, on the extracted first integrator |
 | tests/faults/tout_on_wrong_summing_node.patch | the T network's output switches tied to the wrong summing nodes, in the schematic and the layout alike, which turns the sign of g1 | model_g1_gain, on the model fitted from the extracted first integrator |
+| tests/faults/comp_latch_beside_ck.patch | the comparator's latch tracks drawn straight instead of crossed at the axis, with CK moved beside latchn and its shields dropped, so the latch halves are wired unequally | comp_dout_delay, in `signoff/felspar_comp.toml` on the extracted comparator |
 | tests/faults/sinc3_integrator_short.patch | the decimator's registers one bit short, so a full-scale input wraps | sinc3_bench |
