@@ -231,6 +231,6 @@ Five faults are planted as patches that signoff applies to a copy of the project
 | --- | --- | --- |
 | tests/faults/ota2_cmfb_reference_swapped.patch | VCMO and the nominal bias swapped on one of the second OTA's CMFB reference capacitors | startup_int2 |
 | tests/faults/tmid_routed_in_poly.patch | the T network's middle node tmid_p strapped in a wide poly run over the field, about 200 fF to ground | g1, on the extracted first integrator |
-| tests/faults/tout_on_wrong_summing_node.patch | the T network's output switches tied to the wrong summing nodes, in the schematic and the layout alike, which turns the sign of g1 | model_g1_gain, on the model fitted from the extracted first integrator |
+| tests/faults/tout_on_wrong_summing_node.patch | the T network's output switches tied to the wrong summing nodes, in the schematic and the layout alike, which turns the sign of g1 | g1, on the extracted first integrator |
 | tests/faults/comp_latch_beside_ck.patch | the comparator's latch tracks drawn straight instead of crossed at the axis, with CK moved beside latchn and its shields dropped, so the latch halves are wired unequally | comp_dout_delay, in `signoff/felspar_comp.toml` on the extracted comparator |
 | tests/faults/sinc3_integrator_short.patch | the decimator's registers one bit short, so a full-scale input wraps | sinc3_bench |
