@@ -15,12 +15,23 @@ LAYOUT := $(INT1_LAYOUT) $(INT2_LAYOUT) $(COMP_LAYOUT) $(BIAS_LAYOUT)
 sim: deps layout
 	signoff sim $(CONFIG) loop_fast --corner tt
 
-# the project's test command: unit tests, the open items, then both sign-off runs whole
+# the project's test command: unit tests, the open items, then every sign-off run whole; the
+# blocks' short runs go at low priority beside the modulator's, on the cores that its last long
+# transients leave idle, and their reports follow its own
 test: deps layout
 	$(PYTHON) -m pytest -q tests
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
-	status=0; for config in $(BLOCK_CONFIGS) $(CONFIG); do signoff run $$config || status=1; done; exit $$status
+	@mkdir -p build/test
+	@for config in $(BLOCK_CONFIGS); do \
+		name=$$(basename $$config .toml); \
+		(nice -n 10 signoff run $$config > build/test/$$name.log 2>&1; echo $$? > build/test/$$name.status) & \
+	done; \
+	status=0; signoff run $(CONFIG) || status=1; wait; \
+	for config in $(BLOCK_CONFIGS); do \
+		name=$$(basename $$config .toml); cat build/test/$$name.log; \
+		[ "$$(cat build/test/$$name.status)" = 0 ] || status=1; \
+	done; exit $$status
 
 deps:
 	$(PYTHON) -m pip install -q --disable-pip-version-check numpy pytest gdstk
