@@ -10,8 +10,8 @@ with distributed feedback and a resonator term g1 of 8.0e-4, which places the no
 the supply current with it. The fast mode, at 5.12 MHz, has a datasheet of its own.
 
 Every figure below names its source: the Verilator model fitted at the corner (model), transistors
-with the first integrator extracted from its layout and the other blocks as schematics (extracted),
-or transistors from schematics alone (schematic). Noise figures are estimates from .noise and kT/C,
+with every leaf cell extracted from its layout and only the wires between cells estimated
+(extracted), or transistors from schematics alone (schematic). Noise figures are estimates from .noise and kT/C,
 because ngspice has no periodic noise analysis and its devices are silent in a transient.
 
 Pins
@@ -347,3 +347,7 @@ Typical curves
 
    The drawn first integrator: felspar_ota (left) and felspar_int1_sc (right), made by
    ``tools/plot_layout.py``.
+
+.. figure:: felspar_cells_layout.png
+
+   Every drawn leaf cell, each to its own scale, made by ``tools/plot_layout.py --sheet``.

@@ -1,27 +1,16 @@
 """Draws the bias block, felspar_bias, into build/layout/felspar_bias.gds."""
 
-import argparse
 import pathlib
 import sys
-
-import gdstk
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 
 import bias  # noqa: E402
+import write  # noqa: E402
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--out", default="build/layout")
-    args = parser.parse_args()
-    out = pathlib.Path(args.out)
-    out.mkdir(parents=True, exist_ok=True)
-
-    cell = bias.build()
-    library = gdstk.Library(unit=1e-6, precision=1e-9)
-    library.add(cell, *cell.dependencies(True))
-    library.write_gds(out / f"{cell.name}.gds")
+    write.gds(bias.build(), write.folder(__doc__))
 
 
 if __name__ == "__main__":
