@@ -16,8 +16,9 @@ sim: deps layout
 	signoff sim $(CONFIG) loop_fast --corner tt
 
 # the project's test command: unit tests, the open items, then every sign-off run whole; the
-# blocks' short runs go at low priority beside the modulator's, on the cores that its last long
-# transients leave idle, and their reports follow its own
+# blocks' short runs share the cores with the modulator's, and their reports follow its own. They
+# keep normal priority, because signoff's time-outs count wall time and a low-priority run starved
+# behind the loop transients for 30 minutes
 test: deps layout
 	$(PYTHON) -m pytest -q tests
 	@echo "Open items (signoff/pending):"
@@ -25,7 +26,7 @@ test: deps layout
 	@mkdir -p build/test
 	@for config in $(BLOCK_CONFIGS); do \
 		name=$$(basename $$config .toml); \
-		(nice -n 10 signoff run $$config > build/test/$$name.log 2>&1; echo $$? > build/test/$$name.status) & \
+		(signoff run $$config > build/test/$$name.log 2>&1; echo $$? > build/test/$$name.status) & \
 	done; \
 	status=0; signoff run $(CONFIG) || status=1; wait; \
 	for config in $(BLOCK_CONFIGS); do \
