@@ -233,3 +233,81 @@ the machine) ended in SIGNOFF PASS for both configurations after 66 min 45 s of 
 CPU-minutes, with every spec figure equal to the run of e649ffd. Its spec check took 2,963 s, since
 the model runs now share the cores three processes each at its start, and its faults check 922 s.
 The aim of 75 minutes holds with 8 minutes to spare; the aim of 30 minutes does not.
+
+Every cell extracted
+--------------------
+
+With every leaf cell drawn, each bench simulates seven extracted netlists. The table gives the user
+CPU time of one ``signoff sim signoff/felspar_loop.toml BENCH --corner tt -j 1`` run of each bench
+under ``/usr/bin/time`` (2026-12-24, commit ac60696, every mode and sample that the bench runs at tt),
+with the earlier figure of the same bench with only the first integrator extracted. Up to twelve
+processes shared the machine's 8 cores during these runs, so the figures are upper bounds.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - First integrator extracted
+     - Every cell extracted
+     - Modes or samples
+   * - switches
+     - 2 s
+     - 3 s
+     - one run
+   * - bias
+     - 2 s
+     - 4 s
+     - both modes
+   * - pm
+     - 12 s
+     - 14 s
+     - both modes
+   * - clkgen
+     - 18 s
+     - 33 s
+     - both modes
+   * - offset
+     - 32 s
+     - 41 s
+     - 40 samples
+   * - pm_int2
+     - 41 s
+     - 188 s
+     - both modes
+   * - comp
+     - 72 s
+     - 130 s
+     - both modes
+   * - gain
+     - 167 s
+     - 163 s
+     - both modes
+   * - startup
+     - 144 s
+     - 248 s
+     - both modes
+   * - settle
+     - 183 s
+     - 289 s
+     - both modes
+   * - comp_offset
+     - 290 s
+     - 498 s
+     - 40 samples
+   * - model
+     - not timed alone since the drift run joined the fit
+     - 1,341 s
+     - both modes, with the fit's clocked and drift decks still on Sparse 1.3
+   * - loop_fast
+     - 983 s
+     - 1,296 s
+     - one run, with KLU (1,654 s with Sparse 1.3)
+
+The extracted capacitors, not the extra transistors, cost most of the time: the matrix of the whole
+modulator grows denser while the number of time points stays (see the design failures document).
+The large transient decks (the loop benches, startup, settle, g1c, agreement and the fit's clocked
+and drift decks) now select KLU, which takes a fifth off the loop benches and 12 to 15% off the fit's
+two decks with the same fitted figures at tt in slow mode (g1c 1.0491e-3 from the clocked run with
+either solver, 1.0504e-3 and 1.0503e-3 from the drift run). The fault tout_on_wrong_summing_node is
+now caught by the row g1, which the drift bench reads in four short runs; the model bench, which
+caught it before, takes eight long ones.
