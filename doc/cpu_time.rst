@@ -311,3 +311,16 @@ two decks with the same fitted figures at tt in slow mode (g1c 1.0491e-3 from th
 either solver, 1.0504e-3 and 1.0503e-3 from the drift run). The fault tout_on_wrong_summing_node is
 now caught by the row g1, which the drift bench reads in four short runs; the model bench, which
 caught it before, takes eight long ones.
+
+A whole CI run on a clean clone of commit 435b9eb (empty HOME, 8 cores, 2026-12-25) took 73 min 34 s
+of wall time and 543 CPU-minutes. Checks of two faults and the blocks' configurations on a later
+commit shared the machine in its last 12 minutes. The blocks' five configurations ran at low priority
+beside the modulator's. The modulator's spec check passed all 55 rows in 3,921 s and its faults
+check took 471 s. The run failed for two reasons, both mended since. The second integrator's
+configuration, starved at low priority behind the loop transients, met signoff's 30-minute time-out
+on one pm_int2 run, so the blocks now run at normal priority. Two faults were not caught on the drawn
+design (see the design failures document). The blocks' five configurations, run whole one after
+another on commit 813db36 with other runs on the machine, took 7 min 4 s of wall time and 34
+CPU-minutes, and each ended in SIGNOFF PASS. The full-modulator transients took 20 to 28 minutes of
+wall time a run in that CI run, and their time-out is now 30 minutes (90 with signoff's patience).
+No whole CI run was made of the final commit.

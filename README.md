@@ -42,34 +42,35 @@ datasheet: doc/datasheet_fast.rst and doc/datasheet_slow.rst.
 
 ## Results
 
-Every figure below comes from the CI run of 2026-12-24 (`.ci/run` on a clean clone of commit
-d6ba966, which ran `signoff run` whole on both configurations). Every row passed, all four planted
-faults were caught, and both configurations ended in SIGNOFF PASS.
-In each bench that holds felspar_ota or felspar_int1_sc those cells are extracted (capacitance only)
-from the layout that `make layout` draws, and the rest is schematic, so signoff prints such rows as
-met on the schematic. "Extracted" below means the first integrator is extracted, and "model" the
-real-number model with its parameters fitted at the corner and mode from block runs of those
-netlists. A range gives the worst and best over both modes where the row is held in both. The
+Every figure below comes from the CI run of 2026-12-25 (`.ci/run` on a clean clone of commit
+435b9eb, which ran `signoff run` whole on every configuration). In `signoff/felspar_loop.toml` every
+row passed (55 of 55) with every cell extracted (capacitance only) from the layout that `make
+layout` draws, and only the wires between cells estimated. That run failed in two ways, both mended
+since: two of its four faults were not caught on the drawn design (see the design failures document),
+and the second integrator's own configuration ran at low priority and met a time-out. The five
+blocks' configurations were then run whole on commit 813db36 and each ended in SIGNOFF PASS.
+"Extracted" below means every cell is extracted, and "model" the real-number model with its
+parameters fitted at the corner and mode from block runs of those netlists. A range gives the worst and best over both modes where the row is held in both. The
 corner ff_hot_low is ff at 1.62 V and 85 C with low resistors and capacitors.
 
 | Row | Limit | tt | ss_cold | ff_hot | ff_hot_low | View |
 | --- | --- | --- | --- | --- | --- | --- |
-| model_sndr, -6 dBFS, mean of noise seeds 1 to 8 | at least 72 dB | 73.17 to 73.18 dB | 73.16 to 73.45 dB | 73.10 to 73.30 dB | 72.99 to 73.31 dB | model |
-| worst single seed (printed, not a row) | | 71.89 dB (seed 4, slow) | 72.46 dB (seed 7, slow) | 72.72 dB (seed 7, fast) | 72.68 dB (seed 5, fast) | model |
+| model_sndr, -6 dBFS, mean of noise seeds 1 to 8 | at least 72 dB | 73.24 to 73.39 dB | 73.32 to 73.81 dB | 73.23 to 73.40 dB | 72.98 to 73.24 dB | model |
+| worst single seed (printed, not a row) | | 72.42 dB (seed 1, slow) | 72.81 dB (seed 3, fast) | 72.79 dB (seed 4, slow) | 72.24 dB (seed 1, slow) | model |
 | model_sndr_stretch | at least 77 dB | as above | | | | model, unmet stretch row |
-| model_g1_gain | at least 2 dB | 3.536 to 4.007 dB over every corner and mode | | | | model |
-| model_agreement, first-integrator RMS output, fast mode | at most 10% | 0.13 to 3.19% over the four corners, 3.19% at ss_cold | | | | model against extracted |
-| ones_density_fast, DC +0.4, 256 clocks | 0.685 to 0.715 | 0.6992 | 0.7031 | 0.6992 | 0.6992 | extracted |
+| model_g1_gain | at least 2 dB | 3.38 to 4.38 dB over every corner and mode | | | | model |
+| model_agreement, first-integrator RMS output, fast mode | at most 10% | 1.97% | 0.18% | 1.15% | 2.29% | model against extracted |
+| ones_density_fast, DC +0.4, 256 clocks | 0.685 to 0.715 | 0.6992 | 0.6992 | 0.6992 | 0.6992 | extracted |
 | ones_density_slow, DC -0.4, 256 clocks | 0.285 to 0.315 | 0.3008 | | | | extracted |
-| supply_fast | at most 1.0 mA | 0.777 mA | | | | extracted |
-| supply_slow | at most 0.25 mA | 0.205 mA | | | | extracted |
-| settle_fast, 0.05% of 0.5 V | at most 80 ns | 44.4 to 69.2 ns, 69.2 ns at ss_cold | | | | extracted |
-| settle_slow | at most 320 ns | 123.4 to 153.0 ns, 153.0 ns at ss_cold | | | | extracted |
-| pm_ota, integrating phase | at least 55° | 83.5 to 100.4° over the four corners | | | | extracted |
-| pm_int2, integrating phase | at least 55° | 84.8 to 85.6° | 85.6 to 87.4° | 84.1 to 84.4° | 84.4 to 85.2° | schematic |
-| startup_int1, 32 clocks from a rail | at most 20 mV | 0.25 to 1.89 mV over the four corners | | | | extracted |
-| startup_int2 | at most 20 mV | 0.63 to 5.81 mV, 5.81 mV at ss_cold in slow mode | | | | extracted |
-| offset_3sigma, 40 samples | within ±6 mV | 3.25 to 3.30 mV over the four corners | | | | extracted |
+| supply_fast | at most 1.0 mA | 0.784 mA | | | | extracted |
+| supply_slow | at most 0.25 mA | 0.207 mA | | | | extracted |
+| settle_fast, 0.05% of 0.5 V | at most 80 ns | 52.1 ns | 69.4 ns | 44.6 ns | 47.2 ns | extracted |
+| settle_slow | at most 320 ns | 146.8 ns | 153.4 ns | 124.1 ns | 127.8 ns | extracted |
+| pm_ota, integrating phase | at least 55° | 86.5 to 100.3° | 91.5 to 98.7° | 83.5 to 95.9° | 84.7 to 98.2° | extracted |
+| pm_int2, integrating phase | at least 55° | 82.4 to 83.0° | 83.3 to 84.8° | 81.7 to 81.9° | 82.1 to 82.6° | extracted |
+| startup_int1, 32 clocks from a rail | at most 20 mV | 1.17 to 1.91 mV | 0.35 to 1.90 mV | 0.56 to 1.27 mV | 0.46 to 1.43 mV | extracted |
+| startup_int2 | at most 20 mV | 0.23 to 0.47 mV | 1.66 to 2.47 mV | 2.64 to 3.09 mV | 1.61 to 2.33 mV | extracted |
+| offset_3sigma, 40 samples | within ±6 mV | 3.26 mV | 3.30 mV | 3.25 mV | 3.26 mV | extracted |
 | offset_3sigma_stretch | within ±3 mV | as above | | | | extracted, unmet stretch row |
 | sinc3_bench, sinc3_reset | no failure, no unknown | 0, 0 | | | | RTL, and gates for the reset test |
 | flow_setup_slack, flow_hold_slack | at least 0 | 145.07 ns, 0.159 ns | | | | routed, sky130_fd_sc_hd slow and fast |
@@ -83,11 +84,13 @@ level and tone frequency, and the overload recovery) were rerun on commit aecc7e
 those of this run, and are in the long-records document. Each mode's characteristics are in its
 datasheet.
 
-settle_fast is also held in `signoff/felspar_int1.toml`, the configuration of the drawn first
-integrator, which adds Magic and KLayout DRC, the LVS match and the extraction. There the bias
-block, the clock generator and the second integrator's sampling network are included by the settle
-deck as schematics, and signoff notes them as kit devices in no layout. In the same CI run it gave
-51.8, 69.2 and 44.4 ns at tt, ss_cold and ff_hot, the three corners of its locked limits.
+Each drawn block also has its own configuration of kind analog, which adds Magic and KLayout DRC,
+the LVS match and the extraction, and holds one row on that block alone (see Layout). In the first
+integrator's configuration, which holds settle_fast, the bias block, the clock generator and the
+second integrator's sampling network are included by the settle deck as schematics, and signoff
+notes them as kit devices in no layout. In the same CI run the modulator's configuration gave
+settle_fast of 52.1, 69.4 and 44.6 ns at tt, ss_cold and ff_hot with every cell extracted. The
+blocks' own rows on commit 813db36 are in the Layout section.
 
 The settling rows judge a 0.5 V step of x1. With b1 = a1 = 1/6 the loop's own largest step is
 0.33 V, so the settle deck drives the references and the input over 1.5 V to reach 0.5 V, which
@@ -97,30 +100,30 @@ The project's own rows hold the architecture's budgets at the four corners unles
 
 | Row | Limit | Worst figure | View |
 | --- | --- | --- | --- |
-| model_sndr_margin, the mean of seeds 1 to 8 | at least 72.5 dB | 72.99 dB (ff_hot_low, slow) | model |
+| model_sndr_margin, the mean of seeds 1 to 8 | at least 72.5 dB | 72.98 dB (ff_hot_low, slow) | model |
 | ota1_inband_noise, first OTA input noise over bins 5 to 512 (.noise, estimate) | at most 50 µV² | 44.9 µV² (ff_hot_low, fast) | extracted |
-| sample_k3, sampled input's third-order term | at most 4e-4 | 1.36e-4 (ss_cold, fast) | extracted |
-| input_cm_low, input_cm_high, loop at DC +0.4 with the pins' common mode at 0.40 and 0.70 V (ss_cold, ff_hot_low) | 0.685 to 0.715 | 0.7000 to 0.7063 | extracted |
+| sample_k3, sampled input's third-order term | at most 4e-4 | 1.45e-4 (ss_cold, fast) | extracted |
+| input_cm_low, input_cm_high, loop at DC +0.4 with the pins' common mode at 0.40 and 0.70 V (ss_cold, ff_hot_low) | 0.685 to 0.715 | 0.6938 to 0.7000 | extracted |
 | input_cm_tail, first OTA tail headroom at 0.40 V of pin common mode | at least 0.19 V | 0.224 V (ss_cold) | extracted |
-| model_g1c_agreement, clocked fit's g1c against the drift measurement | 0.97 to 1.03 | 0.997 (ff_hot_low, fast) to 1.002 (ss_cold, fast) | extracted |
-| pm_hold, first OTA in the hold phase | at least 55° | 70.2° (ff_hot, slow) | extracted |
-| pm_int2_hold | at least 55° | 79.8° (ff_hot, slow) | schematic |
+| model_g1c_agreement, clocked fit's g1c against the drift measurement | 0.97 to 1.03 | 0.996 (ss_cold, fast) to 0.999 | extracted |
+| pm_hold, first OTA in the hold phase | at least 55° | 71.6° (ff_hot, slow) | extracted |
+| pm_int2_hold | at least 55° | 77.7° (ff_hot, slow) | extracted |
 | pm_cm_in, pm_cm_out, offset_cm_out (operating points of those decks) | at most 20 mV | 5.5, 2.9, 4.9 mV | extracted |
 | gain_ota, first OTA DC gain at zero output | at least 60 dB | 61.6 dB (ss_cold, slow) | extracted |
 | gain_ota_swing, at 0.50 V differential | at least 50 dB | 53.5 dB (ff_hot_low, fast) | extracted |
 | switch_input, input gate, 0 to 1.0 V | at most 5 kΩ | 2.98 kΩ (ss_cold) | extracted |
 | switch_ref, VREFP switch | at most 1 kΩ | 0.91 kΩ (ss_cold) | extracted |
-| g1, g1c c1 with c1 read from held copies of the second array | 6.0e-4 to 1.0e-3 | 7.35e-4 (tt) to 8.00e-4 | extracted |
-| g1_spread, 40 samples at tt | 6.0e-4 to 1.0e-3 | 7.28e-4 to 7.45e-4 | extracted |
-| int1_cm_mismatch, first integrator output common mode, 40 samples at tt | at most 20 mV | 4.33 mV | extracted |
-| comp_offset, comparator, 3σ of 40 samples at tt | within ±50 mV | 28.1 mV | schematic |
+| g1, g1c c1 with c1 read from held copies of the second array | 6.0e-4 to 1.0e-3 | 7.96e-4 (tt) to 8.60e-4 (ss_cold) | extracted |
+| g1_spread, 40 samples at tt | 6.0e-4 to 1.0e-3 | 7.86e-4 to 8.10e-4 | extracted |
+| int1_cm_mismatch, first integrator output common mode, 40 samples at tt | at most 20 mV | 5.33 mV | extracted |
+| comp_offset, comparator, 3σ of 40 samples at tt | within ±50 mV | 29.9 mV | extracted |
 | mode_change_density, fast to slow under RST, DC -0.4 (ss_cold) | 0.285 to 0.315 | 0.3008 | extracted |
-| clk_nonoverlap | at least 2 ns | 3.61 ns (ff_hot) | schematic |
-| clk_delay, delayed phase after its phase | at least 0.5 ns | 0.90 ns (ff_hot) | schematic |
-| comp_decisions, ±1 mV inputs | 16 of 16 | 16 | schematic |
-| comp_dout_delay | 2 to 40 ns | 5.8 to 9.9 ns | schematic |
-| bias_ib1, bias_ib2, each output into the OTA diode it drives | within 1% | 0.39% (ib2, ff_hot, slow) | schematic |
-| clock, comparator and bias currents at tt | 60/15, 20/5, 40/25 µA | 34.0/8.5, 0.65/0.16, 13.9/13.9 µA | schematic |
+| clk_nonoverlap | at least 2 ns | 5.52 ns (ff_hot) | extracted |
+| clk_delay, delayed phase after its phase | at least 0.5 ns | 1.62 ns (ff_hot) | extracted |
+| comp_decisions, ±1 mV inputs | 16 of 16 | 16 | extracted |
+| comp_dout_delay | 2 to 40 ns | 9.5 to 18.0 ns | extracted |
+| bias_ib1, bias_ib2, each output into the OTA diode it drives | within 1% | 0.39% (ib2, ff_hot, slow) | extracted |
+| clock, comparator and bias currents at tt | 60/15, 20/5, 40/25 µA | 33.7/8.4, 1.75/0.44, 13.9/13.9 µA | extracted |
 
 The first integrator's swing is scaled to b1 = a1 = 1/6 (Ci1 of 60 units against Cs1 of 10), with
 c1 = 3/4 and g1c = 1.07e-3, so that g1 = g1c c1 stays 8.0e-4 and the ideal bitstream is that of the
@@ -141,8 +144,8 @@ set by the tail's headroom at ss_cold, 0.224 V against its saturation voltage of
 leaves the pins inside 0 to 1.0 V at DC +0.4 of full scale with 0.1 V to spare. The window was not
 widened.
 
-The corner crossings are recorded in the crossings document, on the schematic of an earlier design.
-Their rerun on the extracted design stands in the open items.
+The corner crossings (slow transistors against fast passives, and the reverse) were rerun on the
+extracted design and are recorded in the crossings document: every figure meets its row.
 
 ## Layout
 
@@ -164,8 +167,11 @@ and one row on that block alone.
 | felspar_clkgen | felspar_clkgen, clk_nonoverlap | 2,578 µm² | 371 fF | 90 | phase 2's path the mirror image of phase 1's |
 | felspar_bias | felspar_bias, bias_ib1 | 8,053 µm² | 544 fF | 90 | mirror of 16 identical self-cascode units in two rows, mirrored through the array's centre, with dummies at the row ends; four divider strips of high_po between dummy strips; VCMO bypass of four 20 × 20 µm MIM units |
 
-Areas and wiring capacitance are those of `signoff run` on each block's configuration in the CI run
-named under Results. Transistors are the MOSFETs of the extracted netlist that every bench simulates,
+Areas and wiring capacitance are those of `signoff run` on each block's configuration (commit 813db36,
+2026-12-25), where every configuration ended in SIGNOFF PASS. Its rows, at the worst corner and mode,
+gave settle_fast 68.7 ns (at most 80), pm_int2_drawn 81.7° (at least 55), comp_dout_delay 6.45 to
+12.1 ns (2 to 40) with the clock generator on its schematic, clk_nonoverlap 5.52 ns (at least 2) and
+bias_ib1 9.970 µA (9.9 to 10.1), and the comparator's planted fault was caught. Transistors are the MOSFETs of the extracted netlist that every bench simulates,
 one a finger, shorted dummies included. Every cell has a substrate ring on vssa and every port
 labelled on metal in the top cell. Magic adds about 9.4 fF between the plates of every 10 × 10 µm
 unit on top of the kit's own edge term, so each extracted capacitor of the first array reads 4.5 to
@@ -229,8 +235,8 @@ Five faults are planted as patches that signoff applies to a copy of the project
 
 | Patch | Slip | Row that must catch it |
 | --- | --- | --- |
-| tests/faults/ota2_cmfb_reference_swapped.patch | VCMO and the nominal bias swapped on one of the second OTA's CMFB reference capacitors | startup_int2 |
-| tests/faults/tmid_routed_in_poly.patch | the T network's middle node tmid_p strapped in a wide poly run over the field, about 200 fF to ground | g1, on the extracted first integrator |
+| tests/faults/ota2_cmfb_reference_swapped.patch | VCMO and the nominal bias swapped on both of the second OTA's CMFB reference capacitors, in the schematic and the layout alike | startup_int2 |
+| tests/faults/tmid_routed_in_poly.patch | the T network's middle node tmid_p strapped in a long, wide poly run over the field, about 650 fF to ground | g1, on the extracted first integrator |
 | tests/faults/tout_on_wrong_summing_node.patch | the T network's output switches tied to the wrong summing nodes, in the schematic and the layout alike, which turns the sign of g1 | g1, on the extracted first integrator |
 | tests/faults/comp_latch_beside_ck.patch | the comparator's latch tracks drawn straight instead of crossed at the axis, with CK moved beside latchn and its shields dropped, so the latch halves are wired unequally | comp_dout_delay, in `signoff/felspar_comp.toml` on the extracted comparator |
 | tests/faults/sinc3_integrator_short.patch | the decimator's registers one bit short, so a full-scale input wraps | sinc3_bench |
