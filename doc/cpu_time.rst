@@ -321,6 +321,7 @@ configuration, starved at low priority behind the loop transients, met signoff's
 on one pm_int2 run, so the blocks now run at normal priority. Two faults were not caught on the drawn
 design (see the design failures document). The blocks' five configurations, run whole one after
 another on commit 813db36 with other runs on the machine, took 7 min 4 s of wall time and 34
-CPU-minutes, and each ended in SIGNOFF PASS. The full-modulator transients took 20 to 28 minutes of
-wall time a run in that CI run, and their time-out is now 30 minutes (90 with signoff's patience).
+CPU-minutes, and each ended in SIGNOFF PASS. In that run loop_fast took 1,509 to 1,694 s of wall time a corner,
+loop_slow 1,631 s, mode_change 1,374 s, loop_cm 740 to 905 s a run and agreement 964 to 1,184 s a
+corner. The full-modulator transients' time-out is now 30 minutes (90 with signoff's patience).
 No whole CI run was made of the final commit.

@@ -320,6 +320,30 @@ Ring corners.
   the end dummy's band to the ring. Each corner now gets a met1 fill 0.32 µm wide and 2 µm long down
   the vertical side, which clears both decks.
 
+Planted faults after the drawing
+--------------------------------
+
+Figures are from the faults check of the CI run of commit 435b9eb (2026-12-25) and from ``signoff
+sim`` runs of the g1c and startup benches on patched copies of the project the same night.
+
+The second OTA's swapped CMFB reference no longer caught.
+  The patch changed the schematic alone, and the benches now simulate the drawn OTA, so the fault
+  left the design as it was (startup_int2 0.15 to 3.1 mV). It now swaps VCMO and the sink bias on
+  the charging switches of both reference capacitors, in the schematic and in the CMFB switch rows
+  of the drawing alike, so that the layout still matches. startup_int2 then reads 135 to 471 mV at tt
+  and ss_cold.
+
+The tmid poly run no longer caught.
+  With the drawn second array the g1c bench reads c1 some 8% higher, so g1 reads 8.0 to 8.6e-4, and
+  the faulted g1 stayed at 6.3 to 6.7e-4, inside its window. The planted poly run is now 380 µm
+  longer, about 650 fF to ground in place of 250 fF, and g1 reads 5.88e-4 at ss_cold, the corner
+  where the fault lowers it least. The design was not changed.
+
+The blocks' configurations starved at low priority.
+  ``make test`` ran the five blocks' configurations at nice 10 beside the modulator's. One pm_int2
+  run of the second integrator got about 8% of a core behind the loop transients and met signoff's
+  30-minute time-out, which counts wall time. They now run at normal priority.
+
 CPU time of the extracted modulator
 -----------------------------------
 
