@@ -164,10 +164,11 @@ Electrical characteristics
 
 Fast mode, over the four corners. Where a figure was measured at fewer corners, the conditions say
 so. The last column names the run; "CI" is the sign-off run of ``.ci/run`` on a clean clone of
-commit d6ba966 on 2026-12-24, and "records" the runs of ``make records`` on commit aecc7e6, whose
-circuits and layout are those of d6ba966. The SNDR figures are the mean signal and noise power of
-noise seeds 1 to 8. The worst single seed at -6 dBFS with the tone at 8.05 kHz was 72.19 dB (tt,
-seed 6).
+commit 435b9eb on 2026-12-25, with every cell extracted, and "records" the runs of ``make records`` on
+commit aecc7e6, with only the first integrator drawn, which were not rerun on the drawn design.
+The SNDR figures are the mean signal and noise power of noise seeds 1 to 8. The worst single
+seed at -6 dBFS with the tone at 8.05 kHz was 72.81 dB
+(ss_cold, seed 3).
 
 .. list-table::
    :header-rows: 1
@@ -183,9 +184,9 @@ seed 6).
      - Run
    * - SNDR
      - -6 dBFS, tone at 8.05 kHz
-     - 73.10
-     - 73.18
-     - 73.31
+     - 73.24
+     - 73.39
+     - 73.40
      - dB
      - model
      - CI
@@ -215,17 +216,17 @@ seed 6).
      - records
    * - In-band quantization noise gain of g1
      - g1 = 0 against the extracted g1, mean of eight records
-     - 3.78
-     - 3.82
-     - 3.82
+     - 3.38
+     - 3.94
+     - 4.04
      - dB
      - model
      - CI
    * - Resonator term g1 = g1c c1
      - drift of x1 against a held x2
-     - 7.35e-04
-     - 7.35e-04
-     - 8.00e-04
+     - 7.96e-04
+     - 7.96e-04
+     - 8.60e-04
      -
      - extracted
      - CI
@@ -233,38 +234,38 @@ seed 6).
      - DC input +0.4 of full scale, 256 clocks
      - 0.6992
      - 0.6992
-     - 0.7031
+     - 0.6992
      -
      - extracted
      - CI
    * - Supply current, VDDA
      - tt, decimator excluded
      -
-     - 0.7773
+     - 0.7837
      -
      - mA
      - extracted
      - CI
    * - First-integrator settling
      - 0.05% of a 0.5 V step
-     - 44.37
-     - 51.80
-     - 69.21
+     - 44.60
+     - 52.15
+     - 69.41
      - ns
      - extracted
      - CI
    * - First OTA phase margin, integrating phase
      -
-     - 95.97
-     - 100.4
+     - 95.86
+     - 100.3
      -
      - °
      - extracted
      - CI
    * - First OTA phase margin, hold phase
      -
-     - 77.14
-     - 82.10
+     - 78.02
+     - 83.49
      -
      - °
      - extracted
@@ -296,24 +297,24 @@ seed 6).
    * - Comparator offset, 3σ
      - 40 mismatch samples, tt
      -
-     - 28.05
+     - 29.94
      -
      - mV
-     - schematic
+     - extracted
      - CI
    * - Output common-mode error after start-up
      - 32 clocks from a rail, first / second integrator
      -
-     - 1.48 / 3.39
-     - 1.48 / 4.71
+     - 1.17 / 0.23
+     - 1.17 / 2.64
      - mV
      - extracted
      - CI
    * - Ones density at the ends of the input common-mode window
      - DC input +0.4, pins at 0.40 and 0.70 V common mode, 160 clocks, ss_cold and ff_hot_low
-     - 0.7000
+     - 0.6938
      -
-     - 0.7063
+     - 0.7000
      -
      - extracted
      - CI
@@ -327,11 +328,11 @@ seed 6).
      - CI
    * - Clock non-overlap
      -
-     - 3.61
-     - 4.34
+     - 5.52
+     - 6.74
      -
      - ns
-     - schematic
+     - extracted
      - CI
    * - Overload recovery
      - 1.1 of full scale for 64 clocks, then -6 dBFS, tt
@@ -343,9 +344,9 @@ seed 6).
      - records
    * - First-integrator RMS output, model against transistors
      - 160 clocks of a 0.5 sine
-     - 0.134
+     - 0.181
      - 1.97
-     - 3.19
+     - 2.29
      - %
      - model, extracted
      - CI

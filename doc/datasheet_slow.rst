@@ -164,10 +164,11 @@ Electrical characteristics
 
 Slow mode, over the four corners. Where a figure was measured at fewer corners, the conditions say
 so. The last column names the run; "CI" is the sign-off run of ``.ci/run`` on a clean clone of
-commit d6ba966 on 2026-12-24, and "records" the runs of ``make records`` on commit aecc7e6, whose
-circuits and layout are those of d6ba966. The SNDR figures are the mean signal and noise power of
-noise seeds 1 to 8. The worst single seed at -6 dBFS with the tone at 2.01 kHz was 71.89 dB (tt,
-seed 4).
+commit 435b9eb on 2026-12-25, with every cell extracted, and "records" the runs of ``make records`` on
+commit aecc7e6, with only the first integrator drawn, which were not rerun on the drawn design.
+The SNDR figures are the mean signal and noise power of noise seeds 1 to 8. The worst single
+seed at -6 dBFS with the tone at 2.01 kHz was 72.24 dB
+(ff_hot_low, seed 1).
 
 .. list-table::
    :header-rows: 1
@@ -183,9 +184,9 @@ seed 4).
      - Run
    * - SNDR
      - -6 dBFS, tone at 2.01 kHz
-     - 72.99
-     - 73.17
-     - 73.45
+     - 72.98
+     - 73.24
+     - 73.81
      - dB
      - model
      - CI
@@ -215,9 +216,9 @@ seed 4).
      - records
    * - In-band quantization noise gain of g1
      - g1 = 0 against the extracted g1, mean of eight records
-     - 3.54
-     - 4.01
-     - 4.01
+     - 3.60
+     - 3.82
+     - 4.38
      - dB
      - model
      - CI
@@ -232,31 +233,31 @@ seed 4).
    * - Supply current, VDDA
      - tt, decimator excluded
      -
-     - 0.2051
+     - 0.2067
      -
      - mA
      - extracted
      - CI
    * - First-integrator settling
      - 0.05% of a 0.5 V step
-     - 123.4
-     - 146.0
-     - 153.0
+     - 124.1
+     - 146.8
+     - 153.4
      - ns
      - extracted
      - CI
    * - First OTA phase margin, integrating phase
      -
-     - 83.46
-     - 86.51
+     - 83.48
+     - 86.49
      -
      - °
      - extracted
      - CI
    * - First OTA phase margin, hold phase
      -
-     - 70.20
-     - 71.94
+     - 71.56
+     - 73.33
      -
      - °
      - extracted
@@ -288,26 +289,26 @@ seed 4).
    * - Comparator offset, 3σ
      - 40 mismatch samples, tt
      -
-     - 28.05
+     - 29.94
      -
      - mV
-     - schematic
+     - extracted
      - CI
    * - Output common-mode error after start-up
      - 32 clocks from a rail, first / second integrator
      -
-     - 1.89 / 2.35
-     - 1.89 / 5.81
+     - 1.91 / 0.47
+     - 1.91 / 3.09
      - mV
      - extracted
      - CI
    * - Clock non-overlap
      -
-     - 3.62
-     - 4.34
+     - 5.52
+     - 6.74
      -
      - ns
-     - schematic
+     - extracted
      - CI
    * - Ones density after a change from fast mode under reset
      - DC input -0.4 of full scale, 256 clocks, ss_cold
