@@ -333,6 +333,14 @@ The second OTA's swapped CMFB reference no longer caught.
   of the drawing alike, so that the layout still matches. startup_int2 then reads 135 to 471 mV at tt
   and ss_cold.
 
+The mended CMFB fault still not caught by the faults check.
+  The faults check of ``signoff run --only faults`` on commit 551fed6 still read startup_int2 0.15 to
+  3.09 mV under the mended patch. Its [[fault]] entry had no build step, so the patched copy kept the
+  drawing made before the patch and the benches simulated the fault-free OTA. The entry now rebuilds
+  the layout (``make layout``), as the two layout faults of the first integrator do; a patched copy
+  with its layout redrawn read startup_int2 147.8 and 471.1 mV at tt in the two modes (``signoff sim``
+  of the startup bench, 2026-12-25).
+
 The tmid poly run no longer caught.
   With the drawn second array the g1c bench reads c1 some 8% higher, so g1 reads 8.0 to 8.6e-4, and
   the faulted g1 stayed at 6.3 to 6.7e-4, inside its window. The planted poly run is now 380 µm
