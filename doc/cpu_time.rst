@@ -324,4 +324,13 @@ another on commit 813db36 with other runs on the machine, took 7 min 4 s of wall
 CPU-minutes, and each ended in SIGNOFF PASS. In that run loop_fast took 1,509 to 1,694 s of wall time a corner,
 loop_slow 1,631 s, mode_change 1,374 s, loop_cm 740 to 905 s a run and agreement 964 to 1,184 s a
 corner. The full-modulator transients' time-out is now 30 minutes (90 with signoff's patience).
-No whole CI run was made of the final commit.
+The blocks' configurations have run at normal priority since.
+
+A whole CI run on a clean clone of commit c8aa4e3 (empty HOME, 8 cores, 2026-12-25, nothing else on
+the machine) took 71 min 42 s of wall time and 538 CPU-minutes (32,072 s user, 223 s system, from
+``/usr/bin/time``), and every configuration ended in SIGNOFF PASS. The five blocks' configurations,
+at normal priority beside the modulator's, had all finished within 26 minutes; the modulator's
+spec check took 3,888 s and its four faults 395 s. Read from the run folders' file times, loop_fast
+took 1,153 to 1,272 s of wall time a corner, loop_slow 1,236 s, mode_change 1,638 s and loop_cm 800
+to 980 s a run. CI is held under 75 minutes by about 3 minutes; the aim of 30 minutes is missed.
+

@@ -164,7 +164,7 @@ Electrical characteristics
 
 Slow mode, over the four corners. Where a figure was measured at fewer corners, the conditions say
 so. The last column names the run; "CI" is the sign-off run of ``.ci/run`` on a clean clone of
-commit 435b9eb on 2026-12-25, with every cell extracted, and "records" the runs of ``make records`` on
+commit c8aa4e3 on 2026-12-25, with every cell extracted, and "records" the runs of ``make records`` on
 commit aecc7e6, with only the first integrator drawn, which were not rerun on the drawn design.
 The SNDR figures are the mean signal and noise power of noise seeds 1 to 8. The worst single
 seed at -6 dBFS with the tone at 2.01 kHz was 72.24 dB

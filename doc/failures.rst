@@ -339,7 +339,8 @@ The mended CMFB fault still not caught by the faults check.
   drawing made before the patch and the benches simulated the fault-free OTA. The entry now rebuilds
   the layout (``make layout``), as the two layout faults of the first integrator do; a patched copy
   with its layout redrawn read startup_int2 147.8 and 471.1 mV at tt in the two modes (``signoff sim``
-  of the startup bench, 2026-12-25).
+  of the startup bench, 2026-12-25), and the faults check of the CI run of c8aa4e3 caught it at every
+  corner and mode (27.5 to 792 mV).
 
 The tmid poly run no longer caught.
   With the drawn second array the g1c bench reads c1 some 8% higher, so g1 reads 8.0 to 8.6e-4, and

@@ -43,12 +43,12 @@ datasheet: doc/datasheet_fast.rst and doc/datasheet_slow.rst.
 ## Results
 
 Every figure below comes from the CI run of 2026-12-25 (`.ci/run` on a clean clone of commit
-435b9eb, which ran `signoff run` whole on every configuration). In `signoff/felspar_loop.toml` every
-row passed (55 of 55) with every cell extracted (capacitance only) from the layout that `make
-layout` draws, and only the wires between cells estimated. That run failed in two ways, both mended
-since: two of its four faults were not caught on the drawn design (see the design failures document),
-and the second integrator's own configuration ran at low priority and met a time-out. The five
-blocks' configurations were then run whole on commit 813db36 and each ended in SIGNOFF PASS.
+c8aa4e3, which ran `signoff run` whole on every configuration and ended green in 71 min 42 s). In
+`signoff/felspar_loop.toml` every row passed (55 of 55) with every cell extracted (capacitance only)
+from the layout that `make layout` draws, and only the wires between cells estimated; its four
+planted faults were caught, and the five blocks' configurations each ended in SIGNOFF PASS, the
+comparator's with its planted fault caught. An earlier CI run, of commit 435b9eb, gave the same
+figures for every row shown here but missed two faults (see the design failures document).
 "Extracted" below means every cell is extracted, and "model" the real-number model with its
 parameters fitted at the corner and mode from block runs of those netlists. A range gives the worst and best over both modes where the row is held in both. The
 corner ff_hot_low is ff at 1.62 V and 85 C with low resistors and capacitors.
@@ -90,7 +90,7 @@ integrator's configuration, which holds settle_fast, the bias block, the clock g
 second integrator's sampling network are included by the settle deck as schematics, and signoff
 notes them as kit devices in no layout. In the same CI run the modulator's configuration gave
 settle_fast of 52.1, 69.4 and 44.6 ns at tt, ss_cold and ff_hot with every cell extracted. The
-blocks' own rows on commit 813db36 are in the Layout section.
+blocks' own rows from the same CI run are in the Layout section.
 
 The settling rows judge a 0.5 V step of x1. With b1 = a1 = 1/6 the loop's own largest step is
 0.33 V, so the settle deck drives the references and the input over 1.5 V to reach 0.5 V, which
@@ -167,8 +167,8 @@ and one row on that block alone.
 | felspar_clkgen | felspar_clkgen, clk_nonoverlap | 2,578 µm² | 371 fF | 90 | phase 2's path the mirror image of phase 1's |
 | felspar_bias | felspar_bias, bias_ib1 | 8,053 µm² | 544 fF | 90 | mirror of 16 identical self-cascode units in two rows, mirrored through the array's centre, with dummies at the row ends; four divider strips of high_po between dummy strips; VCMO bypass of four 20 × 20 µm MIM units |
 
-Areas and wiring capacitance are those of `signoff run` on each block's configuration (commit 813db36,
-2026-12-25), where every configuration ended in SIGNOFF PASS. Its rows, at the worst corner and mode,
+Areas and wiring capacitance are those of `signoff run` on each block's configuration in the CI run
+of commit c8aa4e3 (2026-12-25), where every configuration ended in SIGNOFF PASS. Its rows, at the worst corner and mode,
 gave settle_fast 68.7 ns (at most 80), pm_int2_drawn 81.7° (at least 55), comp_dout_delay 6.45 to
 12.1 ns (2 to 40) with the clock generator on its schematic, clk_nonoverlap 5.52 ns (at least 2) and
 bias_ib1 9.970 µA (9.9 to 10.1), and the comparator's planted fault was caught. Transistors are the MOSFETs of the extracted netlist that every bench simulates,
@@ -240,3 +240,10 @@ Five faults are planted as patches that signoff applies to a copy of the project
 | tests/faults/tout_on_wrong_summing_node.patch | the T network's output switches tied to the wrong summing nodes, in the schematic and the layout alike, which turns the sign of g1 | g1, on the extracted first integrator |
 | tests/faults/comp_latch_beside_ck.patch | the comparator's latch tracks drawn straight instead of crossed at the axis, with CK moved beside latchn and its shields dropped, so the latch halves are wired unequally | comp_dout_delay, in `signoff/felspar_comp.toml` on the extracted comparator |
 | tests/faults/sinc3_integrator_short.patch | the decimator's registers one bit short, so a full-scale input wraps | sinc3_bench |
+
+In the CI run of c8aa4e3 each was caught: startup_int2 read 27.5 to 792 mV under the CMFB fault
+(8 of 8 runs outside 20 mV), g1 read 5.51e-4 to 6.07e-4 under the poly run (3 of 4 corners outside
+its window) and -9.13e-4 to -8.41e-4 under the swapped outputs (4 of 4), comp_dout_delay gave no
+value in any of its 8 runs under the comparator's fault, and the short decimator failed 38 checks.
+The four faults that touch a layout script redraw the layout in the patched copy before the
+benches run.
