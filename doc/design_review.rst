@@ -6,7 +6,8 @@ requirements and the plan alone. Eight faults were shown (R1 to R8) and the plan
 row says. A second reading of the plan added two cases (C1 and C2), and a review of the first
 transistor cut found five more (D1 to D5). A review of the drawn first integrator, the model and
 the decimator found E1 to E5, and a sixth finding (E6, capacitance beyond the noise it removes) is
-left to the leaner first integrator. The fix of E5 changes the plan's coefficients (b1 = a1 = 1/6
+left to the leaner first integrator; it is not covered yet, and its first attempts, on schematics,
+are in the design failures document (section "A leaner first integrator"). The fix of E5 changes the plan's coefficients (b1 = a1 = 1/6
 and c1 = 3/4 in place of 1/4 and 1/2). A review of that mend, by one reader outside the design who
 read the change and the model and ran short decks of their own, found F1 to F7. Each row names the bench, row or run that covers it, and
 says what is not covered yet. Rows are those of ``signoff/felspar_loop.toml`` unless noted.

@@ -593,3 +593,56 @@ The clocked fit deck stopped under the T network fault at one corner.
   A ``signoff sim`` of the model bench at tt in slow mode on a patched copy of commit 26482ee gave
   g1 gain of -4.43 dB, which fails its 2 dB row as the fault should, and the faults check of the CI
   run of d6ba966 caught all four faults.
+
+A leaner first integrator
+-------------------------
+
+The first attempts at the leaner first integrator of design review E6 were made on a scratch copy of
+commit a75f31d with ``signoff sim --schematic`` (every cell on its schematic, no layout redrawn),
+2026-12-25, beside the same benches on schematics on a clean clone of commit c8aa4e3, whose circuits
+are those of a75f31d. None of them is in the design yet; the netlists that the attempts used are
+described here, not committed.
+
+Attempt 1a: 0.6 of the array and half of the first OTA's current.
+  Ci1 36 and Cs1 6 units a side (b1 = a1 = 1/6 kept; drawn, the array would keep its 28 mirrored
+  columns at three units high), the T network's shunt from two units a side to five, so that the
+  clocked g1c stays within 5% of 1.05e-3. The OTA's tail, sources and sinks took half their fingers
+  and the cascodes half their width, so every current density and the bias diodes' ratios were kept
+  and the replica moved from 1/16 to 1/8 of a branch with its devices unchanged. The input pair kept
+  its 200 µm² a device. VDDA current falls by 320 µA in fast mode and 80 µA in slow mode by the
+  mirror ratios. At ss_cold settle_fast went from 64.1 to 72.6 ns (the extracted design reads 69.4
+  ns where its schematic reads 64.1). At ff_hot_low the model's SNDR moved from 73.17 and 73.24 dB
+  (fast, slow) to 72.88 and 72.95 dB, but the first OTA's in-band input noise rose from 44.9 and
+  40.7 µV² to 58.0 and 62.1 µV², past its 50 µV² budget: the sinks' flicker grew with their halved
+  area, as F2 of the design review found for their shorter length.
+  Fix tried in 1b: the sinks back to their area.
+
+Attempt 1b: as 1a, with the fold sinks at the same W/L in the area of the first cut.
+  The sinks became 188.16/7 µm (16 fingers, 1,317 µm² a device) and the replica sink 23.52/7 µm. The
+  in-band input noise came back to 39.7 and 42.9 µV² (fast, slow) at ff_hot_low, but the model's
+  SNDR there read 72.63 dB in fast mode and 72.45 dB in slow mode, under the 72.5 dB that the issue
+  asks for. The first OTA's sampled white noise at x1 was 2.31e-9 V² in slow mode against 1.08e-9 V²
+  on the unchanged schematic, and kT/C 5.12e-10 against 3.07e-10 V², so the noise a clock at x1
+  doubled.
+  settle_fast read 72.4 ns at ss_cold. At tt the same netlists gave pm_ota 77.7° at worst, g1
+  7.63e-4, g1_spread 7.54e-4 to 7.76e-4, and offset_3sigma 3.61 mV, worse than the 3.26 mV of the
+  design and further from the 3 mV stretch row. loop_fast and loop_slow at tt gave VDDA currents of
+  0.457 and 0.12502 mA, with the ones densities of the design (0.6992, 0.3008), against the extracted
+  design's 0.784 and 0.207 mA.
+  The noise-free records of the model at ff_hot_low gave 72.91 to 75.15 dB over the three netlists
+  and two modes, so a single record moves by more than the noise that the attempt adds; the mean of
+  eight seeds moved by 0.25 dB (fast) and 0.5 dB (slow) between attempts 1a and 1b.
+
+Cause: the first OTA's thermal noise comes mostly from its folding devices.
+  A .noise run of a copy of the fit's OTA deck, run with ngspice by hand at ff_hot_low in slow mode,
+  integrated from 1 to 10 MHz where it is white, puts 51% of the output noise in the fold sinks, 22%
+  in the pmos sources and only 22% in the input pair, on the design's schematic and on attempt 1b
+  alike. The sinks carry twice the pair's current, and in slow mode they run near gm/ID of 14 (F2 of
+  the design review), so the OTA's noise factor is about 4.5, and a cut in current and capacitance
+  raises the noise a clock as kT/C does, times that factor. The sinks' W/L is held by the output
+  swing in fast mode at ff_hot_low, so their gm in slow mode follows it.
+  Next: lower the folding devices' share (source degeneration of the sinks and sources within the
+  fold-node headroom, or a fold branch carrying less current than the pair where slewing allows), or
+  narrow the first OTA's noise bandwidth in slow mode, where settle_slow reads 153 ns against its
+  320; then redraw the array, the T network and the OTA by their scripts and widen the planted poly
+  run on the T network's middle node, which five shunt units make less sensitive.
