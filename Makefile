@@ -16,18 +16,19 @@ sim: deps layout
 	signoff sim $(CONFIG) loop_fast --corner tt
 
 # the project's test command: unit tests, the open items, then every sign-off run whole; the
-# blocks' short runs share the cores with the modulator's, and their reports follow its own. They
-# keep normal priority, because signoff's time-outs count wall time and a low-priority run starved
-# behind the loop transients for 30 minutes
+# blocks' short runs go one after another on two cores beside the modulator's, and their reports
+# follow its own. They keep normal priority, because signoff's time-outs count wall time and a
+# low-priority run starved behind the loop transients for 30 minutes; all five at once on every core
+# starved the modulator's model bench past its own time-out instead
 test: deps layout
 	$(PYTHON) -m pytest -q tests
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 	@mkdir -p build/test
-	@for config in $(BLOCK_CONFIGS); do \
+	@(for config in $(BLOCK_CONFIGS); do \
 		name=$$(basename $$config .toml); \
-		(signoff run $$config > build/test/$$name.log 2>&1; echo $$? > build/test/$$name.status) & \
-	done; \
+		signoff run -j 2 $$config > build/test/$$name.log 2>&1; echo $$? > build/test/$$name.status; \
+	done) & \
 	status=0; signoff run $(CONFIG) || status=1; wait; \
 	for config in $(BLOCK_CONFIGS); do \
 		name=$$(basename $$config .toml); cat build/test/$$name.log; \

@@ -334,3 +334,8 @@ spec check took 3,888 s and its four faults 395 s. Read from the run folders' fi
 took 1,153 to 1,272 s of wall time a corner, loop_slow 1,236 s, mode_change 1,638 s and loop_cm 800
 to 980 s a run. CI is held under 75 minutes by about 3 minutes; the aim of 30 minutes is missed.
 
+A whole CI run of commit 7d7dbce (the same design, 2026-12-25) took 70 min 46 s and failed: with the
+five blocks' configurations started at once beside the modulator's, the model bench at ss_cold in
+slow and fast modes met its 15-minute time-out (see the design failures document). The blocks now run one
+after another on two cores, and the model bench's time-out is 30 minutes. No whole CI run was made
+of that change before this document was written.

@@ -356,6 +356,16 @@ The blocks' configurations starved at low priority.
 CPU time of the extracted modulator
 -----------------------------------
 
+The model bench met its time-out when every block ran at once.
+  In the CI run of commit 7d7dbce (2026-12-25) the five blocks' configurations started at once
+  beside the modulator's, each free to use every core (the run of c8aa4e3, started the same way,
+  showed a load of 34 on 8 cores in its first minutes). The model bench's eight runs, all started
+  in those first minutes, took 14.4 to 14.9 minutes, and the two at ss_cold were stopped at the
+  15-minute time-out before their records, so six rows gave no value there and the run failed; every
+  other row passed, the faults were caught, and the run of c8aa4e3, the same design, had passed.
+  The blocks' configurations now run one after another on two cores, and the model
+  bench's time-out is 30 minutes like the loop transients'.
+
 Extraction made the full-modulator transients two thirds slower.
   loop_fast at tt took 992 s with the first integrator extracted, 1,311 s with the second integrator
   extracted too, and 1,654 s with every cell extracted (``signoff sim`` under ``/usr/bin/time``,
