@@ -3,7 +3,7 @@ CONFIG := signoff/felspar_loop.toml
 # one analog configuration a drawn block, each holding one row on that block alone
 BLOCK_CONFIGS := signoff/felspar_int1.toml signoff/felspar_int2.toml signoff/felspar_comp.toml signoff/felspar_clkgen.toml \
 	signoff/felspar_bias.toml
-INT1_LAYOUT := build/layout/felspar_ota.gds build/layout/felspar_int1_sc.gds
+INT1_LAYOUT := build/layout/felspar_ota.gds build/layout/felspar_int1_sc.gds build/layout/felspar_int1.gds
 INT2_LAYOUT := build/layout/felspar_ota2.gds build/layout/felspar_int2_sc.gds
 COMP_LAYOUT := build/layout/felspar_comp.gds build/layout/felspar_clkgen.gds
 BIAS_LAYOUT := build/layout/felspar_bias.gds

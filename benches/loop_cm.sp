@@ -30,13 +30,14 @@ xdut vdda 0 inp inn vrefp vrefn vcm iref clk mode rst dout felspar_mod
 * KLU in place of Sparse 1.3 takes a fifth off the CPU time of the extracted modulator
 .options reltol=1e-4 klu
 
+* the first integrator is simulated as its flat extracted parent, so the ota's tail is xota_tail
 * reset to clock 8, settling to clock 24, then the bits read at rising edges 25 to 184; the count
 * of 160 is a multiple of ten, so an ideal +0.4 stream gives exactly 0.7 (post: --skip 25 --count 160)
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(clk) v(dout) v(vdda) v(xdut.x1p) v(xdut.x1n) v(xdut.xint1.sump) v(xdut.xint1.sumn) v(xdut.xint1.xota.tail)
+save v(clk) v(dout) v(vdda) v(xdut.x1p) v(xdut.x1n) v(xdut.xint1.sump) v(xdut.xint1.sumn) v(xdut.xint1.xota_tail)
 let t0 = 10n
 let t1 = t0 + 24 * period
 let t2 = t0 + 184 * period
@@ -48,7 +49,7 @@ tran $&tstep $&tstop
 let window = (time ge t1) * (time le t2)
 let x1_peak_v = vecmax(abs(v(xdut.x1p) - v(xdut.x1n)) * window)
 let sum_cm = (v(xdut.xint1.sump) + v(xdut.xint1.sumn)) / 2
-let tail_sd = v(vdda) - v(xdut.xint1.xota.tail)
+let tail_sd = v(vdda) - v(xdut.xint1.xota_tail)
 meas tran sum_cm_v avg sum_cm from=$&t1 to=$&t2
 meas tran tail_vsd_v avg tail_sd from=$&t1 to=$&t2
 print x1_peak_v sum_cm_v tail_vsd_v

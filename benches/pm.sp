@@ -49,11 +49,11 @@ vinjn x1n outn dc 0 ac 0
 iinjp 0 x1p dc 0 ac 0
 iinjn 0 x1n dc 0 ac 0
 
-* wires between the two cells, as estimated in felspar_int1
-cw_sump sump vssa 15f
-cw_sumn sumn vssa 15f
-cw_x1p x1p vssa 20f
-cw_x1n x1n vssa 20f
+* wires between the two cells, the capacitance that the drawn felspar_int1 adds to its leaves' own
+cw_sump sump vssa 10f
+cw_sumn sumn vssa 10f
+cw_x1p x1p vssa 14f
+cw_x1n x1n vssa 17f
 
 * next stage: the second integrator's sampling network in the same phase
 xload x1p x1n vrefp vrefn vcm sump2 sumn2 x2p x2n rsi rsib p1 p1b p2 p2b p1d p1db p2d p2db dp dpb dn dnb vdda vssa felspar_int2_sc

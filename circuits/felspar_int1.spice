@@ -3,10 +3,4 @@
 xota sumn sump x1p x1n cmc vcmo ib p1 p1b p2 p2b vdda vssa felspar_ota
 xsc inp inn vrefp vrefn vcm sump sumn x1p x1n x2p x2n rsi rsib p1 p1b p2 p2b p1d p1db p2d p2db dp dpb dn dnb vdda vssa felspar_int1_sc
 
-* wire estimates, ota to capacitor array
-cw_sump sump vssa 15f
-cw_sumn sumn vssa 15f
-cw_x1p x1p vssa 20f
-cw_x1n x1n vssa 20f
-
 .ends felspar_int1

@@ -77,8 +77,20 @@ def unit_count(units, a, b, size):
     return count
 
 
-def node_wiring(wiring, node, exclude=()):
-    return sum(value for pair, value in wiring.items() if node in pair and not (pair & set(exclude)))
+def node_wiring(wiring, node, exclude=(), inside=None):
+    """Wiring capacitance on node, less that to the nets in exclude and to those whose names start
+    with inside."""
+    return sum(value for pair, value in wiring.items() if node in pair and not (pair & set(exclude))
+               and not (inside and any(net.startswith(inside) for net in pair - {node})))
+
+
+def integrator_capacitors(netlist, parent, array):
+    """Units and wiring of an integrator, with the prefix of its array's inner nets. The extracted
+    parent is flat and holds the wires between its cells; a schematic parent holds none, so the
+    array is read alone."""
+    if spice.is_flat(netlist, parent):
+        return (*capacitors(netlist, parent), "xsc_")
+    return (*capacitors(netlist, array), "")
 
 
 # block runs
@@ -424,16 +436,18 @@ def fit_beside(mode, folder, clocked_run):
     ota2 = gain_curve(targets, curves["ota2"], "ota2")
     comparator_threshold = fit_comparator(folder, mode)
 
-    # capacitors: units at this corner, counted in the netlist, with the extracted wiring
-    units1, wiring1 = capacitors(env["SIGNOFF_NETLIST"], "felspar_int1_sc")
-    units2, _ = capacitors(env["SIGNOFF_NETLIST"], "felspar_int2_sc")
+    # capacitors: units at this corner, counted in the netlist, with the extracted wiring; the
+    # ota's own wiring is part of its measured input capacitance
+    units1, wiring1, inner1 = integrator_capacitors(env["SIGNOFF_NETLIST"], "felspar_int1", "felspar_int1_sc")
+    units2, _, inner2 = integrator_capacitors(env["SIGNOFF_NETLIST"], "felspar_int2", "felspar_int2_sc")
     unit10, unit5 = rest["c_unit10"], rest["c_unit5"]
+    cstop1, csbot1 = inner1 + "cstop_p", inner1 + "csbot_p"
     ci1 = unit_count(units1, "sump", "x1p", 10) * unit10 + wiring1.get(frozenset(("sump", "x1p")), 0.0)
-    cs1 = unit_count(units1, "cstop_p", "csbot_p", 10) * unit10 + wiring1.get(frozenset(("cstop_p", "csbot_p")), 0.0)
-    cp1 = inputs["c_in1"] + node_wiring(wiring1, "sump", exclude=("x1p",)) + 15e-15
+    cs1 = unit_count(units1, cstop1, csbot1, 10) * unit10 + wiring1.get(frozenset((cstop1, csbot1)), 0.0)
+    cp1 = inputs["c_in1"] + node_wiring(wiring1, "sump", exclude=("x1p",), inside="xota_")
     ci2 = unit_count(units2, "sump", "x2p", 5) * unit5
-    cs2 = unit_count(units2, "cstop_p", "csbot_p", 5) * unit5
-    cd2 = unit_count(units2, "cdtop_p", "cdbot_p", 5) * unit5
+    cs2 = unit_count(units2, inner2 + "cstop_p", inner2 + "csbot_p", 5) * unit5
+    cd2 = unit_count(units2, inner2 + "cdtop_p", inner2 + "cdbot_p", 5) * unit5
     cp2 = inputs["c_in2"] + 5e-15
 
     # first integrator, clocked

@@ -1,6 +1,7 @@
 """ngspice runs of the deck templates in benches/model, inside the signoff run folder."""
 
 import os
+import re
 import subprocess
 from pathlib import Path
 
@@ -53,6 +54,39 @@ class Run:
         self.handle.close()
 
 
+def subcircuit_body(netlist, name):
+    """Lines of .subckt name in a netlist file, or None where it is not defined there."""
+    lines, inside = [], False
+    for line in Path(netlist).read_text().splitlines():
+        fields = line.split()
+        if not fields:
+            continue
+        if fields[0].lower() == ".subckt" and len(fields) > 1 and fields[1] == name:
+            inside = True
+        elif fields[0].lower() == ".ends" and inside:
+            return lines
+        elif inside:
+            lines.append(line)
+    return None
+
+
+def is_flat(netlist, name):
+    """Whether the netlist holds name as one flat extraction, with no cell of the project inside."""
+    body = subcircuit_body(netlist, name)
+    return body is not None and not any(line.split()[-1].startswith("felspar_") for line in body
+                                        if line[0] in "xX")
+
+
+def flat_paths(text, netlist):
+    """An extracted parent is flat, so the node xint1.xsc.csbot_p of its schematic is xint1.xsc_csbot_p."""
+    for cell in ("felspar_int1", "felspar_int2"):
+        if not is_flat(netlist, cell):
+            continue
+        for instance in re.findall(rf"(?im)^(x\S*)[ \t].*[ \t]{cell}[ \t]*$", text):
+            text = re.sub(rf"(?<![\w.]){re.escape(instance)}\.(x\w+)\.", rf"{instance}.\1_", text)
+    return text
+
+
 def start_deck(template, folder, params, sources="", log_name=None):
     """Fill a template and start ngspice on it in folder, without waiting. Two runs at once must have
     folders of their own, since each writes the folder's .spiceinit as it starts."""
@@ -69,7 +103,7 @@ def start_deck(template, folder, params, sources="", log_name=None):
                           ("@ROOT@", str(ROOT))):
         text = text.replace(marker, value)
     deck = folder / template
-    deck.write_text(text)
+    deck.write_text(flat_paths(text, env["SIGNOFF_NETLIST"]))
 
     log = folder / (log_name or Path(template).with_suffix(".log").name)
     handle = open(log, "w")
