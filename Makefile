@@ -4,7 +4,7 @@ CONFIG := signoff/felspar_loop.toml
 BLOCK_CONFIGS := signoff/felspar_int1.toml signoff/felspar_int2.toml signoff/felspar_comp.toml signoff/felspar_clkgen.toml \
 	signoff/felspar_bias.toml
 INT1_LAYOUT := build/layout/felspar_ota.gds build/layout/felspar_int1_sc.gds build/layout/felspar_int1.gds
-INT2_LAYOUT := build/layout/felspar_ota2.gds build/layout/felspar_int2_sc.gds
+INT2_LAYOUT := build/layout/felspar_ota2.gds build/layout/felspar_int2_sc.gds build/layout/felspar_int2.gds
 COMP_LAYOUT := build/layout/felspar_comp.gds build/layout/felspar_clkgen.gds
 BIAS_LAYOUT := build/layout/felspar_bias.gds
 LAYOUT := $(INT1_LAYOUT) $(INT2_LAYOUT) $(COMP_LAYOUT) $(BIAS_LAYOUT)

@@ -3,10 +3,4 @@
 xota sumn sump x2p x2n cmc vcmo ib p1 p1b p2 p2b vdda vssa felspar_ota2
 xsc x1p x1n vrefp vrefn vcm sump sumn x2p x2n rsi rsib p1 p1b p2 p2b p1d p1db p2d p2db dp dpb dn dnb vdda vssa felspar_int2_sc
 
-* wire estimates, ota to capacitor array
-cw_sump sump vssa 5f
-cw_sumn sumn vssa 5f
-cw_x2p x2p vssa 10f
-cw_x2n x2n vssa 10f
-
 .ends felspar_int2

@@ -15,13 +15,12 @@ import kit  # noqa: E402
 import mos  # noqa: E402
 import ota  # noqa: E402
 import write  # noqa: E402
-
-DRAWING = {label: drawing for drawing, label in kit.LABEL.items()}
+from place import Placed, label_over, rect  # noqa: E402
 
 # the array's exits go up to met5 at X_UP; the clocks come down the gap between the cells from X_CLOCK
 X_UP = 340.6
 X_CLOCK = 343.0
-# ota origin: its left edge 3 um past the last clock riser
+# ota origin; its well starts 2 um past the last clock riser
 OTA_X = 392.0
 # sum lines on met5 run 2 um under the inn stub
 SUM_DROP = 2.0
@@ -30,50 +29,6 @@ RING_MARGIN = 2.0
 
 NORTH_PORTS = ["p1", "p2", "rsi", "p1d", "p1db", "p2d", "p2db", "p1b", "p2b", "vcm", "x2p", "x2n", "vdda"]
 SOUTH_PORTS = ["dp", "dpb", "dn", "dnb", "rsib", "inp", "inn", "vrefp", "vrefn"]
-
-
-class Placed:
-    """A leaf cell placed at (x, y), with its port labels and shapes in the parent's coordinates."""
-
-    def __init__(self, parent, cell, x, y):
-        self.cell, self.x, self.y = cell, x, y
-        parent.add(gdstk.Reference(cell, (x, y)))
-        self.polygons = {}
-        self.ports = {}
-        for label in cell.labels:
-            layer = DRAWING[(label.layer, label.texttype)]
-            self.ports.setdefault(label.text, []).append((layer, label.origin[0] + x, label.origin[1] + y))
-
-    def port(self, net, index=0):
-        return self.ports[net][index]
-
-    def shape(self, layer, point):
-        """Bounding box of the leaf's shape on layer under point, in the parent's coordinates."""
-        if layer not in self.polygons:
-            self.polygons[layer] = self.cell.get_polygons(layer=layer[0], datatype=layer[1])
-        local = (point[0] - self.x, point[1] - self.y)
-        for polygon in self.polygons[layer]:
-            if polygon.contain(local):
-                (x0, y0), (x1, y1) = polygon.bounding_box()
-                return (x0 + self.x, y0 + self.y, x1 + self.x, y1 + self.y)
-        raise ValueError(f"{self.cell.name} has nothing on {layer} at {local}")
-
-    def port_shape(self, net, index=0):
-        layer, x, y = self.port(net, index)
-        return layer, self.shape(layer, (x, y))
-
-
-def rect(cell, layer, x0, y0, x1, y1):
-    return mos.rect(cell, layer, (min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
-
-
-def label_over(cell, leaf, net, width=1.0):
-    """A port label in the parent on a piece of the leaf's labelled shape, drawn again in the parent."""
-    layer, x, y = leaf.port(net)
-    box = leaf.shape(layer, (x, y))
-    piece = (max(box[0], x - width / 2), max(box[1], y - width / 2), min(box[2], x + width / 2), min(box[3], y + width / 2))
-    mos.rect(cell, layer, piece)
-    mos.label(cell, layer, piece, net)
 
 
 def sum_lines(cell, sc, amp):

@@ -21,12 +21,3 @@ def gds(cell, out):
     library.add(cell, *cell.dependencies(True))
     library.write_gds(out / f"{cell.name}.gds")
 
-
-def side_by_side(name, left, right, gap=10.0):
-    """A parent for the picture: right placed gap um beyond left, bottoms aligned."""
-    parent = gdstk.Cell(name)
-    left_box = left.bounding_box()
-    right_box = right.bounding_box()
-    parent.add(gdstk.Reference(left))
-    parent.add(gdstk.Reference(right, (left_box[1][0] - right_box[0][0] + gap, left_box[0][1] - right_box[0][1])))
-    return parent

@@ -439,7 +439,7 @@ def fit_beside(mode, folder, clocked_run):
     # capacitors: units at this corner, counted in the netlist, with the extracted wiring; the
     # ota's own wiring is part of its measured input capacitance
     units1, wiring1, inner1 = integrator_capacitors(env["SIGNOFF_NETLIST"], "felspar_int1", "felspar_int1_sc")
-    units2, _, inner2 = integrator_capacitors(env["SIGNOFF_NETLIST"], "felspar_int2", "felspar_int2_sc")
+    units2, wiring2, inner2 = integrator_capacitors(env["SIGNOFF_NETLIST"], "felspar_int2", "felspar_int2_sc")
     unit10, unit5 = rest["c_unit10"], rest["c_unit5"]
     cstop1, csbot1 = inner1 + "cstop_p", inner1 + "csbot_p"
     ci1 = unit_count(units1, "sump", "x1p", 10) * unit10 + wiring1.get(frozenset(("sump", "x1p")), 0.0)
@@ -448,7 +448,7 @@ def fit_beside(mode, folder, clocked_run):
     ci2 = unit_count(units2, "sump", "x2p", 5) * unit5
     cs2 = unit_count(units2, inner2 + "cstop_p", inner2 + "csbot_p", 5) * unit5
     cd2 = unit_count(units2, inner2 + "cdtop_p", inner2 + "cdbot_p", 5) * unit5
-    cp2 = inputs["c_in2"] + 5e-15
+    cp2 = inputs["c_in2"] + node_wiring(wiring2, "sump", exclude=("x2p",), inside="xota_")
 
     # first integrator, clocked
     clocked = fit_clocked(read_clocked(clocked_run), period, vdd)

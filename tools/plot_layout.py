@@ -32,6 +32,7 @@ LAYERS = [
     (kit.MET3, "#ffa726", "met3"),
     (kit.CAPM, "#fdd835", "capm"),
     (kit.MET4, "#26c6da", "met4"),
+    (kit.MET5, "#ec407a", "met5"),
 ]
 
 
