@@ -346,8 +346,8 @@ Typical curves
 
 .. figure:: felspar_int1_layout.png
 
-   The drawn first integrator: felspar_ota (left) and felspar_int1_sc (right), made by
-   ``tools/plot_layout.py``.
+   The drawn first integrator, 460 × 197 µm: felspar_int1_sc (left) and felspar_ota (right), joined
+   on met3 to met5 inside a substrate ring of its own, made by ``tools/plot_layout.py``.
 
 .. figure:: felspar_cells_layout.png
 

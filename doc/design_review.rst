@@ -239,6 +239,12 @@ says what is not covered yet. Rows are those of ``signoff/felspar_loop.toml`` un
        The rest is the bit pattern, which 160 clocks of x1 RMS cannot average (see the design
        failures document).
      - ``model_agreement`` at every corner.
+   * - G1
+     - The integrators' parent layouts joined nothing, so neither integrator was checked or
+       extracted whole.
+     - moderate
+     - Both parents are routed, labelled and ringed.
+     - DRC, LVS and pex of felspar_int1 and felspar_int2; every bench holding them.
 
 Where the SNDR's margin goes
 ----------------------------

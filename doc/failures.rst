@@ -259,6 +259,27 @@ Cs2's bottom plates couple to both top-plate nets.
   schematic. In the differential loop the two couplings nearly cancel (17.7 against 16.9 fF). The g1
   row holds at 7.98e-4 to 8.60e-4. Shielding the bottom-plate wiring from the top plates is left open.
 
+Integrator parents (felspar_int1, felspar_int2 layouts)
+-------------------------------------------------------
+
+Figures are from ``signoff run --only drc,lvs,pex`` and ``signoff extract`` runs of the two
+integrators' configurations on 2026-12-25.
+
+The parents were pictures, not layouts.
+  ``make layout`` wrote felspar_int1.gds and felspar_int2.gds with each integrator's two leaf cells
+  placed side by side and nothing else. No net between the cells was drawn, no port of the parent's
+  schematic was labelled in its top cell, and no configuration listed a parent with its layout, so
+  DRC, LVS and extraction only ever ran on the leaf cells. The benches simulated the wires between
+  the cells as the schematics' estimates (15 fF on each summing node and 20 fF on each output of the
+  first integrator, 5 and 10 fF in the second). Listed in its configuration (commit 303a71b), the
+  first parent failed LVS on those estimates, which are ideal capacitors, and without them on ports
+  with no label on a drawn shape. Each parent now routes every net between its cells, labels every
+  port of its schematic in the top cell and stands in a substrate ring of its own. Both pass Magic
+  and KLayout DRC and the netgen match, and every bench that holds an integrator simulates its
+  extracted parent. The drawn wires add 10.1 and 10.4 fF to the first integrator's summing nodes and
+  13.7 and 17.0 fF to x1p and x1n, and 7.9, 7.5, 3.4 and 5.2 fF to the second's sump, sumn, x2p and
+  x2n.
+
 Comparator layout (felspar_comp)
 --------------------------------
 

@@ -13,9 +13,10 @@ selects the speed. Both speeds oversample by 64 from one VDDA of 1.62 to 1.98 V 
 | fast | 1 | 5.12 MHz | 40 kHz | 80 kS/s | full |
 | slow | 0 | 1.28 MHz | 10 kHz | 20 kS/s | one quarter |
 
-The modulator is held as transistors. Each of its seven leaf cells is drawn by a gdstk script,
-checked in Magic and KLayout, matched by netgen and simulated from its extracted netlist in every
-bench, so only the wires between cells remain estimates. A real-number
+The modulator is held as transistors. Its seven leaf cells, and the two integrators that each join
+two of them, are drawn by gdstk scripts, checked in Magic and KLayout, matched by netgen and
+simulated from their extracted netlists in every bench, so only the wires between the blocks of
+felspar_mod remain estimates. A real-number
 SystemVerilog model of the loop runs in Verilator with its parameters fitted at each corner and mode
 from block runs of those netlists, and carries the SNDR rows. The sinc3 decimator (rtl/felspar_sinc3.sv)
 is checked around the model and routed through the kit's stock OpenROAD flow. Each mode has a
@@ -152,17 +153,22 @@ extracted design and are recorded in the crossings document: every figure meets 
 Each block is drawn by its script under `layout/` (`felspar_int1.py`, `felspar_int2.py`,
 `felspar_comp.py` for the comparator and the clock generator, and `felspar_bias.py`), which reuse
 `mos.py`, `mim.py`, `res.py` and `kit.py`. `make layout` draws them all to build/layout, and the GDS is
-never committed. `make plots` draws every cell on one sheet (doc/felspar_cells_layout.png) and the
-first integrator's parent (doc/felspar_int1_layout.png) with tools/plot_layout.py. Each block has a
-configuration of kind analog in `signoff/`, with Magic and KLayout DRC, the LVS match, the extraction
-and one row on that block alone.
+never committed. Each integrator is drawn whole: its parent places the two leaf cells, routes every
+net between them and labels every port of its schematic, inside a substrate ring of its own, so a
+bench that holds an integrator simulates the wires between its cells as extracted. `make plots`
+draws every leaf cell on one sheet (doc/felspar_cells_layout.png) and the first integrator
+(doc/felspar_int1_layout.png) with tools/plot_layout.py. Each block has a configuration of kind
+analog in `signoff/`, with Magic and KLayout DRC, the LVS match, the extraction and one row on that
+block alone.
 
 | Cell | Configuration and its row | Area | Extracted wiring capacitance | Transistors | Matching |
 | --- | --- | --- | --- | --- | --- |
 | felspar_ota | felspar_int1, settle_fast | 15,026 µm² | 1,729 fF | 192 | common-centroid input quad with dummies in its own n-well on tail, fold sinks in four interdigitated (ABBA) rows with the fold bands swapped on alternate rows, sources interdigitated with dummies, CMFB capacitors and switches |
 | felspar_int1_sc | felspar_int1, settle_fast | 68,738 µm² | 2,927 fF | 44 | Cs1 and Ci1 as 28 mirrored columns of 10 × 10 µm units in a ring of 70 dummies, the T network's 5 × 5 µm units in a row over dummies |
+| felspar_int1 | felspar_int1, settle_fast | 90,629 µm² | 4,757 fF | 236 | felspar_int1_sc west of felspar_ota; sump and sumn side by side on met5 onto the OTA's input stubs, x1p and x1n on met5 from risers mirrored about the OTA's axis, the phases down the gap on met3 |
 | felspar_ota2 | felspar_int2, pm_int2_drawn | 7,116 µm² | 495 fF | 87 | input quad common-centroid with dummies, sinks and sources interdigitated (ABBAABBAAB) with dummies, tracks mirrored about the CMFB node, the sixteen CMFB switches and four CMFB capacitors |
 | felspar_int2_sc | felspar_int2, pm_int2_drawn | 13,369 µm² | 773 fF | 30 | Cs2, Cd2 and Ci2 (5 × 5 µm units) in one 8 × 4 point-symmetric array inside a ring of dummies |
+| felspar_int2 | felspar_int2, DRC, LVS and extraction (pm_int2_drawn holds the leaf cells) | 23,241 µm² | 1,314 fF | 117 | felspar_int2_sc west of felspar_ota2; sump and sumn straight and of one length on met4, x2p and x2n on met4, p1 and p2 across the OTA's lowest rows, away from the summing nodes |
 | felspar_comp | felspar_comp, comp_dout_delay | 1,065 µm² | 161 fF | 48 | input pair common-centroid (ABBABAAB) with dummies, latch mirrored about the cell's axis, drain and latch tracks crossed at the axis so that both halves' wiring is one mirror image |
 | felspar_clkgen | felspar_clkgen, clk_nonoverlap | 2,578 µm² | 371 fF | 90 | phase 2's path the mirror image of phase 1's |
 | felspar_bias | felspar_bias, bias_ib1 | 8,053 µm² | 544 fF | 90 | mirror of 16 identical self-cascode units in two rows, mirrored through the array's centre, with dummies at the row ends; four divider strips of high_po between dummy strips; VCMO bypass of four 20 × 20 µm MIM units |
@@ -185,10 +191,10 @@ single-ended, sees as a c1 of 0.81 to 0.82 (see the design failures document).
 | --- | --- | --- |
 | felspar_ota | circuits/felspar_ota.spice | first OTA, fully differential folded cascode, pfet_01v8_lvt pair, SC CMFB (drawn) |
 | felspar_int1_sc | circuits/felspar_int1_sc.spice | Cs1, Ci1, bottom-plate switches, g1 T network, reset switches (drawn) |
-| felspar_int1 | circuits/felspar_int1.spice | first integrator (parent, with the wires between its cells) |
+| felspar_int1 | circuits/felspar_int1.spice | first integrator, the two cells above and the wires between them (drawn) |
 | felspar_ota2 | circuits/felspar_ota2.spice | second OTA, same topology at lower bias (drawn) |
 | felspar_int2_sc | circuits/felspar_int2_sc.spice | Cs2, Cd2, Ci2, switches, reset switches (drawn) |
-| felspar_int2 | circuits/felspar_int2.spice | second integrator (parent) |
+| felspar_int2 | circuits/felspar_int2.spice | second integrator, the two cells above and the wires between them (drawn) |
 | felspar_comp | circuits/felspar_comp.spice | StrongARM comparator, SR latch, DOUT driver (drawn) |
 | felspar_clkgen | circuits/felspar_clkgen.spice | non-overlapping and delayed phases, CK, DP, DN, buffered RST (drawn) |
 | felspar_bias | circuits/felspar_bias.spice | IREF mirror with the 4:1 MODE switch, VCMO divider (drawn) |
