@@ -46,15 +46,17 @@ Each run is
    signoff sim sweeps/crossings.toml BENCH --corner CORNER --at mode=1,0 -j 1
 
 where switches has no mode, and g1c and startup run with ``--at mode=1`` alone. ``make -j2
-crossings`` uses two cores. The configuration lists the layout of every leaf cell as the sign-off
-configuration does, so ``make crossings`` simulates the extracted design, with only the wires between
-cells estimated. ``make crossings CROSSINGS_VIEW=--schematic`` runs the schematic instead.
+crossings`` uses two cores. The configuration lists the layout of every cell and of both
+integrators' parents as the sign-off configuration does, so ``make crossings`` simulates the
+extracted design, with only the wires between the blocks of felspar_mod estimated. ``make crossings
+CROSSINGS_VIEW=--schematic`` runs the schematic instead.
 
 Figures
 -------
 
-Every figure below is from ``make -j2 crossings`` on 2026-12-24 on commit 40dbcfa, with every cell
-extracted. The 20 runs took 30 minutes of wall time on two cores of a machine shared with other runs.
+Every figure below is from ``make -j2 crossings`` on 2026-12-24 on commit 40dbcfa, with every leaf
+cell extracted and the wires inside each integrator still estimated, since its parents were not yet
+drawn. The crossings were not rerun with the parents drawn. The 20 runs took 30 minutes of wall time on two cores of a machine shared with other runs.
 A cell with two figures gives fast mode and then slow mode. Where a bench prints several values
 under one name, the worst is given. The currents are judged at tt alone and are listed for
 reference. Every figure meets its row at both crossings.
