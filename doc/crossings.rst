@@ -54,9 +54,13 @@ CROSSINGS_VIEW=--schematic`` runs the schematic instead.
 Figures
 -------
 
-Every figure below is from ``make -j2 crossings`` on 2026-12-24 on commit 40dbcfa, with every leaf
-cell extracted and the wires inside each integrator still estimated, since its parents were not yet
-drawn. The crossings were not rerun with the parents drawn. The 20 runs took 30 minutes of wall time on two cores of a machine shared with other runs.
+The figures of the pm, settle, g1c and startup benches, whose decks hold an integrator or the wires
+between its cells, are from ``make -j4`` of those eight runs on commit 1909913 (2026-12-25), with
+both integrators' parents drawn and extracted. Every other figure is from ``make -j2 crossings`` on
+2026-12-24 on commit 40dbcfa, with every leaf cell extracted and the wires inside each integrator
+still estimated. Those benches hold no integrator and were not rerun. The 20 runs of 40dbcfa took
+30 minutes of wall time on two cores of a machine shared with other runs, and the eight of 1909913
+about 8 minutes on four.
 A cell with two figures gives fast mode and then slow mode. Where a bench prints several values
 under one name, the worst is given. The currents are judged at tt alone and are listed for
 reference. Every figure meets its row at both crossings.
@@ -142,13 +146,13 @@ reference. Every figure meets its row at both crossings.
    * - pm
      - pm_deg
      - pm_ota, at least 55°
-     - 96.4 / 87.5
-     - 99.6 / 86.4
+     - 96.3 / 87.5
+     - 99.7 / 86.4
    * - pm
      - pm_hold_deg
      - pm_hold, at least 55°
-     - 77.3 / 73.2
-     - 83.2 / 73.6
+     - 77.2 / 73.1
+     - 83.2 / 73.5
    * - pm
      - cm_in_error_mv
      - pm_cm_in, at most 20 mV
@@ -172,28 +176,28 @@ reference. Every figure meets its row at both crossings.
    * - settle
      - settle_ns
      - settle_fast, settle_slow, at most 80 / 320 ns
-     - 54.4 / 121.5
-     - 55.6 / 157.5
+     - 54.5 / 121.4
+     - 55.6 / 157.4
    * - g1c
      - g1, fast mode
      - g1, 6.0e-4 to 1.0e-3
-     - 8.46e-4
+     - 8.45e-4
      - 8.57e-4
    * - g1c
      - cm_error_mv, fast mode
      - int1_cm_mismatch, at most 20 mV
-     - 1.05
-     - 0.61
+     - 1.24
+     - 0.76
    * - startup
      - cm_error1_mv, fast mode
      - startup_int1, at most 20 mV
-     - 0.23
-     - 0.48
+     - 0.44
+     - 0.89
    * - startup
      - cm_error2_mv, fast mode
      - startup_int2, at most 20 mV
-     - 1.15
-     - 1.26
+     - 1.75
+     - 1.85
 
 The widest moves against the sign-off corners come from the drawn clock generator, whose wiring
 lengthens the non-overlap gap and the phase delay (9.52 ns and 3.15 ns at ss_cold_fastpass), and from
