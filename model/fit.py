@@ -30,18 +30,10 @@ def clock_period(mode):
 # capacitors of the netlist that signoff simulates
 
 def subcircuit_lines(netlist, name):
-    lines, inside = [], False
-    for line in Path(netlist).read_text().splitlines():
-        fields = line.split()
-        if not fields:
-            continue
-        if fields[0].lower() == ".subckt" and len(fields) > 1 and fields[1] == name:
-            inside = True
-        elif fields[0].lower() == ".ends" and inside:
-            return lines
-        elif inside:
-            lines.append(line)
-    raise FitError(f"{name} not found in {netlist}")
+    lines = spice.subcircuit_body(netlist, name)
+    if lines is None:
+        raise FitError(f"{name} not found in {netlist}")
+    return lines
 
 
 def spice_number(text):
