@@ -339,3 +339,23 @@ five blocks' configurations started at once beside the modulator's, the model be
 slow and fast modes met its 15-minute time-out (see the design failures document). The blocks now run one
 after another on two cores, and the model bench's time-out is 30 minutes. No whole CI run was made
 of that change before this document was written.
+
+Whole CI run with both integrators drawn
+----------------------------------------
+
+A whole CI run on a clean clone of commit c13d115 (empty HOME, 8 cores, 2026-12-25) ended green,
+every configuration in SIGNOFF PASS, after 147 min 11 s of wall time and 1,077 CPU-minutes (64,360 s
+user, 282 s system). Two test runs of 45 clocks of loop_fast, and the two ``signoff sim`` runs that
+wrote their decks, shared the machine for about 9 of those minutes. The modulator's spec check took
+7,991 s and its four faults 801 s. Read from the run folders' file times, the model runs took 1,161
+to 1,231 s, loop_fast 2,824 to 3,130 s a corner, loop_slow 2,999 s, mode_change 3,381 s, loop_cm
+1,680 to 1,991 s a run and agreement 2,271 to 2,523 s a corner. An earlier run of commit 82791a3,
+the same design, was stopped after 60 minutes, when loop_fast and loop_slow had met their
+30-minute time-out (see the design failures document).
+
+The drawn parents do not explain the time. On the same machine, with the decks of loop_fast at
+ss_cold cut to 45 clocks and run side by side, the netlists of commit abafe10 (leaf cells extracted,
+wire estimates inside the integrators) took 351 s and those of c13d115 361 s, and 40 clocks of
+loop_cm at tt took 279 and 272 s. The landing CI of abafe10 had passed in 54 minutes, so this
+machine ran about twice as slowly as that one. CI misses its 75 minutes here, and the 120-minute
+limit as well.

@@ -10,8 +10,8 @@ with distributed feedback and a resonator term g1 of 8.0e-4, which places the no
 and bias, has a datasheet of its own.
 
 Every figure below names its source: the Verilator model fitted at the corner (model), transistors
-with every leaf cell extracted from its layout and only the wires between cells estimated
-(extracted), or transistors from schematics alone (schematic). Noise figures are estimates from .noise and kT/C,
+with every cell extracted from its layout, each integrator whole with the wires between its cells,
+and only the wires between the blocks of felspar_mod estimated (extracted), or transistors from schematics alone (schematic). Noise figures are estimates from .noise and kT/C,
 because ngspice has no periodic noise analysis and its devices are silent in a transient.
 
 Pins
@@ -164,11 +164,12 @@ Electrical characteristics
 
 Fast mode, over the four corners. Where a figure was measured at fewer corners, the conditions say
 so. The last column names the run; "CI" is the sign-off run of ``.ci/run`` on a clean clone of
-commit c8aa4e3 on 2026-12-25, with every cell extracted, and "records" the runs of ``make records`` on
-commit aecc7e6, with only the first integrator drawn, which were not rerun on the drawn design.
+commit c13d115 on 2026-12-25, with every cell extracted and each integrator extracted whole with the
+wires between its cells, and "records" the runs of ``make records`` on commit aecc7e6, with only the
+first integrator's leaf cells drawn, which were not rerun on the drawn design.
 The SNDR figures are the mean signal and noise power of noise seeds 1 to 8. The worst single
-seed at -6 dBFS with the tone at 8.05 kHz was 72.81 dB
-(ss_cold, seed 3).
+seed at -6 dBFS with the tone at 8.05 kHz was 72.01 dB
+(ff_hot, seed 1).
 
 .. list-table::
    :header-rows: 1
@@ -184,9 +185,9 @@ seed at -6 dBFS with the tone at 8.05 kHz was 72.81 dB
      - Run
    * - SNDR
      - -6 dBFS, tone at 8.05 kHz
-     - 73.24
-     - 73.39
-     - 73.40
+     - 73.18
+     - 73.48
+     - 73.48
      - dB
      - model
      - CI
@@ -216,9 +217,9 @@ seed at -6 dBFS with the tone at 8.05 kHz was 72.81 dB
      - records
    * - In-band quantization noise gain of g1
      - g1 = 0 against the extracted g1, mean of eight records
-     - 3.38
-     - 3.94
-     - 4.04
+     - 3.48
+     - 3.73
+     - 3.73
      - dB
      - model
      - CI
@@ -241,22 +242,22 @@ seed at -6 dBFS with the tone at 8.05 kHz was 72.81 dB
    * - Supply current, VDDA
      - tt, decimator excluded
      -
-     - 0.7837
+     - 0.7847
      -
      - mA
      - extracted
      - CI
    * - First-integrator settling
      - 0.05% of a 0.5 V step
-     - 44.60
-     - 52.15
-     - 69.41
+     - 44.56
+     - 52.14
+     - 69.47
      - ns
      - extracted
      - CI
    * - First OTA phase margin, integrating phase
      -
-     - 95.86
+     - 95.90
      - 100.3
      -
      - °
@@ -264,8 +265,8 @@ seed at -6 dBFS with the tone at 8.05 kHz was 72.81 dB
      - CI
    * - First OTA phase margin, hold phase
      -
-     - 78.02
-     - 83.49
+     - 77.95
+     - 83.48
      -
      - °
      - extracted
@@ -305,14 +306,14 @@ seed at -6 dBFS with the tone at 8.05 kHz was 72.81 dB
    * - Output common-mode error after start-up
      - 32 clocks from a rail, first / second integrator
      -
-     - 1.17 / 0.23
-     - 1.17 / 2.64
+     - 1.49 / 0.78
+     - 1.49 / 3.00
      - mV
      - extracted
      - CI
    * - Ones density at the ends of the input common-mode window
      - DC input +0.4, pins at 0.40 and 0.70 V common mode, 160 clocks, ss_cold and ff_hot_low
-     - 0.6938
+     - 0.7000
      -
      - 0.7000
      -
@@ -344,9 +345,9 @@ seed at -6 dBFS with the tone at 8.05 kHz was 72.81 dB
      - records
    * - First-integrator RMS output, model against transistors
      - 160 clocks of a 0.5 sine
-     - 0.181
-     - 1.97
-     - 2.29
+     - 0.594
+     - 2.865
+     - 2.865
      - %
      - model, extracted
      - CI

@@ -10,8 +10,8 @@ with distributed feedback and a resonator term g1 of 8.0e-4, which places the no
 the supply current with it. The fast mode, at 5.12 MHz, has a datasheet of its own.
 
 Every figure below names its source: the Verilator model fitted at the corner (model), transistors
-with every leaf cell extracted from its layout and only the wires between cells estimated
-(extracted), or transistors from schematics alone (schematic). Noise figures are estimates from .noise and kT/C,
+with every cell extracted from its layout, each integrator whole with the wires between its cells,
+and only the wires between the blocks of felspar_mod estimated (extracted), or transistors from schematics alone (schematic). Noise figures are estimates from .noise and kT/C,
 because ngspice has no periodic noise analysis and its devices are silent in a transient.
 
 Pins
@@ -164,11 +164,12 @@ Electrical characteristics
 
 Slow mode, over the four corners. Where a figure was measured at fewer corners, the conditions say
 so. The last column names the run; "CI" is the sign-off run of ``.ci/run`` on a clean clone of
-commit c8aa4e3 on 2026-12-25, with every cell extracted, and "records" the runs of ``make records`` on
-commit aecc7e6, with only the first integrator drawn, which were not rerun on the drawn design.
+commit c13d115 on 2026-12-25, with every cell extracted and each integrator extracted whole with the
+wires between its cells, and "records" the runs of ``make records`` on commit aecc7e6, with only the
+first integrator's leaf cells drawn, which were not rerun on the drawn design.
 The SNDR figures are the mean signal and noise power of noise seeds 1 to 8. The worst single
-seed at -6 dBFS with the tone at 2.01 kHz was 72.24 dB
-(ff_hot_low, seed 1).
+seed at -6 dBFS with the tone at 2.01 kHz was 72.57 dB
+(ff_hot, seed 4).
 
 .. list-table::
    :header-rows: 1
@@ -184,9 +185,9 @@ seed at -6 dBFS with the tone at 2.01 kHz was 72.24 dB
      - Run
    * - SNDR
      - -6 dBFS, tone at 2.01 kHz
-     - 72.98
-     - 73.24
-     - 73.81
+     - 73.10
+     - 73.28
+     - 73.39
      - dB
      - model
      - CI
@@ -216,9 +217,9 @@ seed at -6 dBFS with the tone at 2.01 kHz was 72.24 dB
      - records
    * - In-band quantization noise gain of g1
      - g1 = 0 against the extracted g1, mean of eight records
-     - 3.60
-     - 3.82
-     - 4.38
+     - 3.37
+     - 3.42
+     - 3.97
      - dB
      - model
      - CI
@@ -233,7 +234,7 @@ seed at -6 dBFS with the tone at 2.01 kHz was 72.24 dB
    * - Supply current, VDDA
      - tt, decimator excluded
      -
-     - 0.2067
+     - 0.2070
      -
      - mA
      - extracted
@@ -242,22 +243,22 @@ seed at -6 dBFS with the tone at 2.01 kHz was 72.24 dB
      - 0.05% of a 0.5 V step
      - 124.1
      - 146.8
-     - 153.4
+     - 153.3
      - ns
      - extracted
      - CI
    * - First OTA phase margin, integrating phase
      -
      - 83.48
-     - 86.49
+     - 86.50
      -
      - °
      - extracted
      - CI
    * - First OTA phase margin, hold phase
      -
-     - 71.56
-     - 73.33
+     - 71.50
+     - 73.28
      -
      - °
      - extracted
@@ -297,8 +298,8 @@ seed at -6 dBFS with the tone at 2.01 kHz was 72.24 dB
    * - Output common-mode error after start-up
      - 32 clocks from a rail, first / second integrator
      -
-     - 1.91 / 0.47
-     - 1.91 / 3.09
+     - 1.91 / 0.29
+     - 2.20 / 4.49
      - mV
      - extracted
      - CI

@@ -44,33 +44,34 @@ datasheet: doc/datasheet_fast.rst and doc/datasheet_slow.rst.
 ## Results
 
 Every figure below comes from the CI run of 2026-12-25 (`.ci/run` on a clean clone of commit
-c8aa4e3, which ran `signoff run` whole on every configuration and ended green in 71 min 42 s). In
+c13d115, which ran `signoff run` whole on every configuration and ended green in 147 min 11 s on a
+machine about twice as slow as that of earlier runs, see the CPU-time document). In
 `signoff/felspar_loop.toml` every row passed (55 of 55) with every cell extracted (capacitance only)
-from the layout that `make layout` draws, and only the wires between cells estimated; its four
-planted faults were caught, and the five blocks' configurations each ended in SIGNOFF PASS, the
-comparator's with its planted fault caught. An earlier CI run, of commit 435b9eb, gave the same
-figures for every row shown here but missed two faults (see the design failures document).
-"Extracted" below means every cell is extracted, and "model" the real-number model with its
+from the layout that `make layout` draws, both integrators extracted whole with the wires between
+their cells, and only the wires between the blocks of felspar_mod estimated. Its four planted faults
+were caught, and the five blocks' configurations each ended in SIGNOFF PASS, the comparator's with
+its planted fault caught. "Extracted" below means every cell is extracted, and "model" the
+real-number model with its
 parameters fitted at the corner and mode from block runs of those netlists. A range gives the worst and best over both modes where the row is held in both. The
 corner ff_hot_low is ff at 1.62 V and 85 C with low resistors and capacitors.
 
 | Row | Limit | tt | ss_cold | ff_hot | ff_hot_low | View |
 | --- | --- | --- | --- | --- | --- | --- |
-| model_sndr, -6 dBFS, mean of noise seeds 1 to 8 | at least 72 dB | 73.24 to 73.39 dB | 73.32 to 73.81 dB | 73.23 to 73.40 dB | 72.98 to 73.24 dB | model |
-| worst single seed (printed, not a row) | | 72.42 dB (seed 1, slow) | 72.81 dB (seed 3, fast) | 72.79 dB (seed 4, slow) | 72.24 dB (seed 1, slow) | model |
+| model_sndr, -6 dBFS, mean of noise seeds 1 to 8 | at least 72 dB | 73.28 to 73.48 dB | 73.34 to 73.39 dB | 73.11 to 73.18 dB | 73.10 to 73.36 dB | model |
+| worst single seed (printed, not a row) | | 72.82 dB (seed 5, fast) | 72.70 dB (seed 5, fast) | 72.01 dB (seed 1, fast) | 72.80 dB (seed 7, slow) | model |
 | model_sndr_stretch | at least 77 dB | as above | | | | model, unmet stretch row |
-| model_g1_gain | at least 2 dB | 3.38 to 4.38 dB over every corner and mode | | | | model |
-| model_agreement, first-integrator RMS output, fast mode | at most 10% | 1.97% | 0.18% | 1.15% | 2.29% | model against extracted |
+| model_g1_gain | at least 2 dB | 3.37 to 3.97 dB over every corner and mode | | | | model |
+| model_agreement, first-integrator RMS output, fast mode | at most 10% | 2.87% | 0.59% | 2.55% | 2.26% | model against extracted |
 | ones_density_fast, DC +0.4, 256 clocks | 0.685 to 0.715 | 0.6992 | 0.6992 | 0.6992 | 0.6992 | extracted |
 | ones_density_slow, DC -0.4, 256 clocks | 0.285 to 0.315 | 0.3008 | | | | extracted |
-| supply_fast | at most 1.0 mA | 0.784 mA | | | | extracted |
+| supply_fast | at most 1.0 mA | 0.785 mA | | | | extracted |
 | supply_slow | at most 0.25 mA | 0.207 mA | | | | extracted |
-| settle_fast, 0.05% of 0.5 V | at most 80 ns | 52.1 ns | 69.4 ns | 44.6 ns | 47.2 ns | extracted |
-| settle_slow | at most 320 ns | 146.8 ns | 153.4 ns | 124.1 ns | 127.8 ns | extracted |
-| pm_ota, integrating phase | at least 55° | 86.5 to 100.3° | 91.5 to 98.7° | 83.5 to 95.9° | 84.7 to 98.2° | extracted |
+| settle_fast, 0.05% of 0.5 V | at most 80 ns | 52.1 ns | 69.5 ns | 44.6 ns | 47.2 ns | extracted |
+| settle_slow | at most 320 ns | 146.8 ns | 153.3 ns | 124.1 ns | 127.7 ns | extracted |
+| pm_ota, integrating phase | at least 55° | 86.5 to 100.3° | 91.6 to 98.7° | 83.5 to 95.9° | 84.7 to 98.3° | extracted |
 | pm_int2, integrating phase | at least 55° | 82.4 to 83.0° | 83.3 to 84.8° | 81.7 to 81.9° | 82.1 to 82.6° | extracted |
-| startup_int1, 32 clocks from a rail | at most 20 mV | 1.17 to 1.91 mV | 0.35 to 1.90 mV | 0.56 to 1.27 mV | 0.46 to 1.43 mV | extracted |
-| startup_int2 | at most 20 mV | 0.23 to 0.47 mV | 1.66 to 2.47 mV | 2.64 to 3.09 mV | 1.61 to 2.33 mV | extracted |
+| startup_int1, 32 clocks from a rail | at most 20 mV | 1.49 to 1.91 mV | 0.24 to 2.20 mV | 0.87 to 1.46 mV | 0.62 to 1.68 mV | extracted |
+| startup_int2 | at most 20 mV | 0.29 to 0.78 mV | 2.02 to 3.31 mV | 3.00 to 4.49 mV | 1.69 to 1.93 mV | extracted |
 | offset_3sigma, 40 samples | within ±6 mV | 3.26 mV | 3.30 mV | 3.25 mV | 3.26 mV | extracted |
 | offset_3sigma_stretch | within ±3 mV | as above | | | | extracted, unmet stretch row |
 | sinc3_bench, sinc3_reset | no failure, no unknown | 0, 0 | | | | RTL, and gates for the reset test |
@@ -81,8 +82,8 @@ The stretch row of 77 dB lies above what this loop order and quantizer reach at 
 architecture says. The model's g1 gain is the mean over eight noise-free records whose inputs
 differ by up to 7e-5 of full scale, because a single record's in-band noise depends on which
 periodic orbit the loop finds (see the design failures document). The long records (SNDR against
-level and tone frequency, and the overload recovery) were rerun on commit aecc7e6, whose circuits are
-those of this run, and are in the long-records document. Each mode's characteristics are in its
+level and tone frequency, and the overload recovery) were made on commit aecc7e6, with only the first
+integrator's leaf cells drawn, and were not rerun since. They are in the long-records document. Each mode's characteristics are in its
 datasheet.
 
 Each drawn block also has its own configuration of kind analog, which adds Magic and KLayout DRC,
@@ -90,7 +91,7 @@ the LVS match and the extraction, and holds one row on that block alone (see Lay
 integrator's configuration, which holds settle_fast, the bias block, the clock generator and the
 second integrator's sampling network are included by the settle deck as schematics, and signoff
 notes them as kit devices in no layout. In the same CI run the modulator's configuration gave
-settle_fast of 52.1, 69.4 and 44.6 ns at tt, ss_cold and ff_hot with every cell extracted. The
+settle_fast of 52.1, 69.5 and 44.6 ns at tt, ss_cold and ff_hot with every cell extracted. The
 blocks' own rows from the same CI run are in the Layout section.
 
 The settling rows judge a 0.5 V step of x1. With b1 = a1 = 1/6 the loop's own largest step is
@@ -101,13 +102,13 @@ The project's own rows hold the architecture's budgets at the four corners unles
 
 | Row | Limit | Worst figure | View |
 | --- | --- | --- | --- |
-| model_sndr_margin, the mean of seeds 1 to 8 | at least 72.5 dB | 72.98 dB (ff_hot_low, slow) | model |
+| model_sndr_margin, the mean of seeds 1 to 8 | at least 72.5 dB | 73.10 dB (ff_hot_low, slow) | model |
 | ota1_inband_noise, first OTA input noise over bins 5 to 512 (.noise, estimate) | at most 50 µV² | 44.9 µV² (ff_hot_low, fast) | extracted |
-| sample_k3, sampled input's third-order term | at most 4e-4 | 1.45e-4 (ss_cold, fast) | extracted |
-| input_cm_low, input_cm_high, loop at DC +0.4 with the pins' common mode at 0.40 and 0.70 V (ss_cold, ff_hot_low) | 0.685 to 0.715 | 0.6938 to 0.7000 | extracted |
+| sample_k3, sampled input's third-order term | at most 4e-4 | 1.46e-4 (ss_cold, fast) | extracted |
+| input_cm_low, input_cm_high, loop at DC +0.4 with the pins' common mode at 0.40 and 0.70 V (ss_cold, ff_hot_low) | 0.685 to 0.715 | 0.7000 at both corners and both ends | extracted |
 | input_cm_tail, first OTA tail headroom at 0.40 V of pin common mode | at least 0.19 V | 0.224 V (ss_cold) | extracted |
-| model_g1c_agreement, clocked fit's g1c against the drift measurement | 0.97 to 1.03 | 0.996 (ss_cold, fast) to 0.999 | extracted |
-| pm_hold, first OTA in the hold phase | at least 55° | 71.6° (ff_hot, slow) | extracted |
+| model_g1c_agreement, clocked fit's g1c against the drift measurement | 0.97 to 1.03 | 0.998 (tt, fast) to 1.005 (ss_cold, fast) | extracted |
+| pm_hold, first OTA in the hold phase | at least 55° | 71.5° (ff_hot, slow) | extracted |
 | pm_int2_hold | at least 55° | 77.7° (ff_hot, slow) | extracted |
 | pm_cm_in, pm_cm_out, offset_cm_out (operating points of those decks) | at most 20 mV | 5.5, 2.9, 4.9 mV | extracted |
 | gain_ota, first OTA DC gain at zero output | at least 60 dB | 61.6 dB (ss_cold, slow) | extracted |
@@ -115,8 +116,8 @@ The project's own rows hold the architecture's budgets at the four corners unles
 | switch_input, input gate, 0 to 1.0 V | at most 5 kΩ | 2.98 kΩ (ss_cold) | extracted |
 | switch_ref, VREFP switch | at most 1 kΩ | 0.91 kΩ (ss_cold) | extracted |
 | g1, g1c c1 with c1 read from held copies of the second array | 6.0e-4 to 1.0e-3 | 7.96e-4 (tt) to 8.60e-4 (ss_cold) | extracted |
-| g1_spread, 40 samples at tt | 6.0e-4 to 1.0e-3 | 7.86e-4 to 8.10e-4 | extracted |
-| int1_cm_mismatch, first integrator output common mode, 40 samples at tt | at most 20 mV | 5.33 mV | extracted |
+| g1_spread, 40 samples at tt | 6.0e-4 to 1.0e-3 | 7.86e-4 to 8.02e-4 | extracted |
+| int1_cm_mismatch, first integrator output common mode, 40 samples at tt | at most 20 mV | 5.12 mV | extracted |
 | comp_offset, comparator, 3σ of 40 samples at tt | within ±50 mV | 29.9 mV | extracted |
 | mode_change_density, fast to slow under RST, DC -0.4 (ss_cold) | 0.285 to 0.315 | 0.3008 | extracted |
 | clk_nonoverlap | at least 2 ns | 5.52 ns (ff_hot) | extracted |
@@ -132,9 +133,9 @@ plan's coefficients. The first OTA's fold sinks are 268.8/5 µm, the W/L of the 
 times the area, so that their saturation voltage stays and their flicker is inside the noise budget,
 and its fold nodes sit lower, so that its four stacked devices keep their gain at ff, 1.62 V and
 85 C (see the design failures document). gain_ota_swing is judged over 0.48 to 0.52 V, the x1 peak that loop_fast prints at DC
-+0.4 with switching transients included: 0.506 V at tt, 0.492 V at ss_cold, 0.512 V at ff_hot and
-0.490 V at ff_hot_low. The settled peak of x1 at -6 dBFS in the model is 0.45 V. In slow mode the
-loop's peak with transients is 0.643 V at tt, and the slow-mode gain over 0.66 to 0.70 V is at least
++0.4 with switching transients included: 0.511 V at tt, 0.492 V at ss_cold, 0.512 V at ff_hot and
+0.502 V at ff_hot_low. The settled peak of x1 at -6 dBFS in the model is 0.45 V. In slow mode the
+loop's peak with transients is 0.618 V at tt, and the slow-mode gain over 0.66 to 0.70 V is at least
 58.1 dB at every corner (`signoff sim` of a scratch copy of the gain bench with that chord,
 schematic, 2026-12-24). The first OTA runs at a 320 µA tail in fast mode, because slewing after the
 wrong-way jump at the start of each integrating phase sets its settling time at ss_cold.
@@ -174,8 +175,8 @@ block alone.
 | felspar_bias | felspar_bias, bias_ib1 | 8,053 µm² | 544 fF | 90 | mirror of 16 identical self-cascode units in two rows, mirrored through the array's centre, with dummies at the row ends; four divider strips of high_po between dummy strips; VCMO bypass of four 20 × 20 µm MIM units |
 
 Areas and wiring capacitance are those of `signoff run` on each block's configuration in the CI run
-of commit c8aa4e3 (2026-12-25), where every configuration ended in SIGNOFF PASS. Its rows, at the worst corner and mode,
-gave settle_fast 68.7 ns (at most 80), pm_int2_drawn 81.7° (at least 55), comp_dout_delay 6.45 to
+of commit c13d115 (2026-12-25), where every configuration ended in SIGNOFF PASS. Its rows, at the worst corner and mode,
+gave settle_fast 68.6 ns (at most 80), pm_int2_drawn 81.7° (at least 55), comp_dout_delay 6.45 to
 12.1 ns (2 to 40) with the clock generator on its schematic, clk_nonoverlap 5.52 ns (at least 2) and
 bias_ib1 9.970 µA (9.9 to 10.1), and the comparator's planted fault was caught. Transistors are the MOSFETs of the extracted netlist that every bench simulates,
 one a finger, shorted dummies included. Every cell has a substrate ring on vssa and every port
@@ -247,9 +248,9 @@ Five faults are planted as patches that signoff applies to a copy of the project
 | tests/faults/comp_latch_beside_ck.patch | the comparator's latch tracks drawn straight instead of crossed at the axis, with CK moved beside latchn and its shields dropped, so the latch halves are wired unequally | comp_dout_delay, in `signoff/felspar_comp.toml` on the extracted comparator |
 | tests/faults/sinc3_integrator_short.patch | the decimator's registers one bit short, so a full-scale input wraps | sinc3_bench |
 
-In the CI run of c8aa4e3 each was caught: startup_int2 read 27.5 to 792 mV under the CMFB fault
+In the CI run of c13d115 each was caught: startup_int2 read 27.3 to 796 mV under the CMFB fault
 (8 of 8 runs outside 20 mV), g1 read 5.51e-4 to 6.07e-4 under the poly run (3 of 4 corners outside
-its window) and -9.13e-4 to -8.41e-4 under the swapped outputs (4 of 4), comp_dout_delay gave no
+its window) and -9.13e-4 to -8.40e-4 under the swapped outputs (4 of 4), comp_dout_delay gave no
 value in any of its 8 runs under the comparator's fault, and the short decimator failed 38 checks.
 The four faults that touch a layout script redraw the layout in the patched copy before the
 benches run.
