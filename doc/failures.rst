@@ -284,8 +284,8 @@ The loop transients met their 30-minute time-out in CI.
   A whole CI run of commit 82791a3 (clean clone, empty HOME, 2026-12-25) started loop_fast at its
   four corners and loop_slow 22 minutes in, once the eight model runs had finished (22 to 23 minutes
   each, with every core busy), and stopped when all five met signoff's 30-minute time-out, which
-  counts wall time. Each had had about 24 minutes of CPU time by then. Alone on the machine, 40 clocks
-  of loop_cm at tt took 272 s with both integrators' parents extracted and 279 s with the leaf cells
+  counts wall time. Each had had about 24 minutes of CPU time by then. Run side by side with nothing
+  else on the machine, 40 clocks of loop_cm at tt took 272 s with both integrators' parents extracted and 279 s with the leaf cells
   and the old wire estimates, so the drawn parents do not cost the time. The transients' time-out is
   now 60 minutes and the model benches' 45 minutes, and no row or limit was changed.
 
