@@ -49,7 +49,9 @@ let t = @vper[dc]
 let vh = @vdda[dc] / 2
 let tstop = 16.5 * t
 save clk d dout i(vddc)
-tran 0.2n $&tstop
+* a 1 ns step cap gave the decisions, delay and current of a 0.2 ns cap at tt in slow mode, in
+* half the CPU time
+tran 0.2n $&tstop 0 1n
 
 * decisions sampled at the end of each phase 1
 let right = 0

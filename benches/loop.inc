@@ -23,7 +23,10 @@ xdut vdda 0 inp inn vrefp vrefn vcm iref clk mode rst dout felspar_mod
 * the comparator's latch regenerates in tens of ps; at the default reltol the step control
 * lets it resolve large inputs the wrong way, so tighten it
 * KLU in place of Sparse 1.3 takes a fifth off the CPU time of the extracted modulator
-.options reltol=1e-4 klu
+* bypass=1 lets a device keep its last evaluation while its voltages move less than the
+* tolerance within a time point; with the step cap at a 25th of a clock it takes about 30% off
+* the CPU time of 40 fast clocks at tt (design failures: CI time)
+.options reltol=1e-4 klu bypass=1
 
 .control
 set num_threads=1
@@ -34,8 +37,10 @@ let t0 = 10n
 let t1 = t0 + 24 * period
 let t2 = t0 + 280 * period
 let tstop = t0 + 281.5 * period
+* the step control, not the cap, sets the steps through each phase's edges and settling
 let tstep = period / 100
-tran $&tstep $&tstop
+let tmax = period / 25
+tran $&tstep $&tstop 0 $&tmax
 meas tran idd_avg avg vdda_src#branch from=$&t1 to=$&t2
 let idd_ma = abs(idd_avg) * 1e3
 let window = (time ge t1) * (time le t2)

@@ -28,7 +28,8 @@ xdut vdda 0 inp inn vrefp vrefn vcm iref clk mode rst dout felspar_mod
 
 * as in loop_fast, the comparator's fast regeneration needs the tighter reltol
 * KLU in place of Sparse 1.3 takes a fifth off the CPU time of the extracted modulator
-.options reltol=1e-4 klu
+* bypass and the step cap as in loop_fast
+.options reltol=1e-4 klu bypass=1
 
 * the first integrator is simulated as its flat extracted parent, so the ota's tail is xota_tail
 * reset to clock 8, settling to clock 24, then the bits read at rising edges 25 to 184; the count
@@ -43,7 +44,8 @@ let t1 = t0 + 24 * period
 let t2 = t0 + 184 * period
 let tstop = t0 + 185.5 * period
 let tstep = period / 100
-tran $&tstep $&tstop
+let tmax = period / 25
+tran $&tstep $&tstop 0 $&tmax
 
 * x1 peak, summing-node common mode and tail headroom over the counted clocks
 let window = (time ge t1) * (time le t2)

@@ -39,7 +39,8 @@ xdut vdda 0 inp inn vrefp vrefn vcm iref clk mode rst dout felspar_mod
 
 * the comparator's latch regenerates in tens of ps, so the tolerance of the loop decks is kept
 * KLU in place of Sparse 1.3 takes a fifth off the CPU time of the extracted modulator
-.options reltol=1e-4 klu
+* bypass and the step cap as in loop_fast
+.options reltol=1e-4 klu bypass=1
 
 .control
 set num_threads=1
@@ -50,7 +51,8 @@ let t1 = ts0v + 24 * tslowv
 let t2 = ts0v + 280 * tslowv
 let tstop = ts0v + 281.5 * tslowv
 let tstep = tslowv / 100
-tran $&tstep $&tstop
+let tmax = tslowv / 25
+tran $&tstep $&tstop 0 $&tmax
 let window = (time ge t1) * (time le t2)
 let x1_peak_v = vecmax(abs(v(xdut.x1p) - v(xdut.x1n)) * window)
 let x2_peak_v = vecmax(abs(v(xdut.x2p) - v(xdut.x2n)) * window)

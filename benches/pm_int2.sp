@@ -109,7 +109,8 @@ set num_threads=1
 op
 let tper = v(period)
 let tstop = 40*tper
-let tmax = tper/400
+* a 100th of a clock gave the margins of a 400th within 0.001 deg at tt in half the CPU time
+let tmax = tper/100
 tran $&tmax $&tstop 0 $&tmax
 let tper = v(period)[0]
 let t_p2 = 40*tper - 4e-9

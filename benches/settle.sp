@@ -88,7 +88,9 @@ xib2 ib2 ib2 vdda vdda sky130_fd_pr__pfet_01v8_lvt w=3.2 l=1 ad=0.928 as=0.928 p
 set num_threads=1
 save v(x1p) v(x1n) v(p2)
 let t_stop = t8v + 4*tstepv + 0.25*tclkv
-let t_max = tclkv/1000
+* a 250th of a clock moved the settling times of a 1000th by 0.004 ns at ss_cold in fast mode
+* and 0.3 ns at tt in slow mode, in half the CPU time
+let t_max = tclkv/250
 tran 0.1n $&t_stop 0 $&t_max
 let x1 = v(x1p) - v(x1n)
 let mid = vddv/2

@@ -98,8 +98,7 @@ The extracted first integrator roughly doubles the CPU time of the benches that 
 full-modulator transients (loop_fast, loop_slow, mode_change) now take 16 to 19 minutes a run,
 against the architecture's budget of 10 minutes, and mode_change at ss_cold is the longest single run
 of CI. The startup bench first stepped at a fixed 0.5 ns and took 528 to 656 s at the three corners.
-It now steps at a hundredth of a clock like the loop benches, which gave 142 to 153 s with every
-figure within its row.
+It now steps at a hundredth of a clock, which gave 142 to 153 s with every figure within its row.
 
 A whole CI run (``.ci/run`` on a clean clone with an empty HOME, 8 cores, 2026-12-23, on the sources
 before the planted layout fault was widened) took 44 min 18 s of wall time and 200 min of user and
@@ -359,3 +358,70 @@ wire estimates inside the integrators) took 351 s and those of c13d115 361 s, an
 loop_cm at tt took 279 and 272 s. The landing CI of abafe10 had passed in 54 minutes, so this
 machine ran about twice as slowly as that one. CI misses its 75 minutes here, and the 120-minute
 limit as well.
+
+Step settings of the long benches
+---------------------------------
+
+After the CI run of c13d115 the long benches were made to spend fewer time points where nothing
+needs them. Each pair below is one deck of that CI run, copied and run with ngspice in its old and
+new form side by side on 2026-12-25 (user time, or wall time where marked), with up to eight other
+runs on the machine.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - Change
+     - Old
+     - New
+     - Figures, old and new
+   * - loop_fast at tt, cut to 40 clocks
+     - step cap from a 100th to a 25th of a clock, and ``bypass=1``
+     - 315 s wall
+     - 226 s wall
+     - the same 30 decisions, held x1 within 44 µV and x2 within 300 µV
+   * - the same, step cap alone
+     - step cap from a 100th to a 25th of a clock
+     - 315 s wall
+     - 302 s wall
+     - held x1 within 1.4 µV and x2 within 37 µV
+   * - settle at ss_cold, fast mode
+     - step cap from a 1000th to a 250th of a clock
+     - 247 s
+     - 131 s
+     - 69.464 and 69.460 ns
+   * - settle at tt, slow mode
+     - as above
+     - 243 s
+     - 131 s
+     - 146.78 and 146.46 ns
+   * - pm_int2 at tt, fast mode
+     - step cap from a 400th to a 100th of a clock
+     - 149 s
+     - 69 s
+     - 83.03597 and 83.03593 deg, held 81.53255 and 81.53249 deg
+   * - pm_int2 at tt, slow mode
+     - as above
+     - 158 s
+     - 73 s
+     - 82.41549 and 82.41549 deg, held 78.83790 and 78.83760 deg
+   * - comp at tt, slow mode
+     - step cap from 0.2 to 1 ns
+     - 137 s
+     - 69 s
+     - 16 of 16 decisions both, delay 12.08 ns both, 0.44118 and 0.44125 µA
+
+The fit's drift deck now steps at a hundredth of a clock in both modes. A fixed 2 ns had given it
+about 33,000 time points in slow mode against 19,500 in fast mode in the CI run of c13d115. Bypass
+was not kept in the g1c bench. On its tt deck it took about 30% off the time, but g1 moved from
+7.9568e-4 to 7.9508e-4 and the output common-mode error from 2.800 to 3.199 mV, where a reltol of
+1e-5 gave 7.9571e-4 and 2.802 mV.
+
+The loop benches with the new settings, each a ``signoff sim`` run of 2026-12-25 with six such runs
+side by side, gave the rows of the CI run of c13d115 with these changes. loop_fast at tt: ones
+density 0.69922 both, supply 0.78470 and 0.78483 mA, in 2,266 s of wall time. loop_fast at ss_cold:
+0.69922 both, 0.76838 and 0.76876 mA, in 2,439 s. loop_slow at tt: 0.30078 both, 0.20695 and
+0.20696 mA, in 2,382 s. loop_cm at ss_cold with 0.40 V of input common mode: 0.7 both, tail
+0.22416 and 0.22393 V, in 1,554 s. agreement at tt: 2.865 and 2.124%, in 2,108 s. The integrator
+peaks, which follow each run's own bit pattern, moved by up to 7% (x1 of loop_cm, 0.4575 to
+0.4908 V).

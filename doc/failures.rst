@@ -405,6 +405,27 @@ Extraction made the full-modulator transients two thirds slower.
   extra transistors. The large transient benches now select KLU, which gave 1,296 s with every cell
   extracted and the same ones density and supply current (0.69922, 0.7837 mA) as Sparse 1.3.
 
+CI ran past its 120 minutes on a slower machine.
+  The landing CI of commit 023b349, whose design and benches are those of c13d115, was stopped at
+  7,200 s before the modulator's spec check had finished. The CI run of c13d115 had taken 147
+  minutes and 1,077 CPU-minutes, against 538 CPU-minutes for the run of c8aa4e3 with the same
+  benches. The work had not doubled. On this machine a process ran 1.6 to 1.8 times slower once
+  five to seven ngspice runs were busy beside it (a fixed Python loop took 2.87 s alone and 4.6 to
+  5.2 s beside them), and the loop transients, about half of the CPU time, took twice their time
+  alone. The long transients now spend fewer time points where nothing needs them. The loop decks
+  (loop_fast, loop_slow, mode_change, loop_cm and the agreement bench's transistor run) cap the step
+  at a 25th of a clock instead of a 100th and let a device keep its last evaluation while its
+  voltages move less than the tolerance within a time point (``bypass=1``). On a 40-clock copy of
+  loop_fast at tt this took 315 s to 226 s, with the same 30 decisions and the held x1 within 44 µV.
+  The settle bench caps its step at a 250th of a clock instead of a 1000th, pm_int2 at a 100th
+  instead of a 400th and the comparator bench at 1 ns instead of 0.2 ns, each in about half the
+  time with the figures given in the CPU-time document, and the fit's drift deck steps at a 100th
+  of a clock in slow mode too, where a fixed 2 ns had given it 33,000 time points against 19,500 in
+  fast mode. Bypass was tried on the g1c bench and left out, because it moved the first
+  integrator's output common mode at tt from 2.80 to 3.20 mV (2.80 mV at a reltol of 1e-5) and g1
+  by 0.08%. The agreement bench's time-out is now 60 minutes, as it holds a full-modulator
+  transient and took up to 42 of its 45.
+
 Testbench faults
 ----------------
 

@@ -46,7 +46,8 @@ xdut vdda 0 inp inn vrefp vrefn vcm iref clk mode rst dout felspar_mod
 * the comparator's latch regenerates in tens of ps; at the default reltol the step control
 * lets it resolve large inputs the wrong way
 * KLU in place of Sparse 1.3 takes a fifth off the CPU time of the extracted modulator
-.options reltol=1e-4 klu
+* bypass and the step cap as in loop_fast: x1 is compared in percent, not microvolts
+.options reltol=1e-4 klu bypass=1
 
 .control
 set num_threads=1
@@ -55,7 +56,8 @@ set wr_vecnames
 save v(xdut.x1p) v(xdut.x1n)
 let t_stop = t0v + (clocksv + 0.5) * periodv
 let t_step = periodv / 100
-tran $&t_step $&t_stop
+let t_max = periodv / 25
+tran $&t_step $&t_stop 0 $&t_max
 wrdata agreement.dat v(xdut.x1p) v(xdut.x1n)
 .endc
 

@@ -62,7 +62,9 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(x1p) v(x1n) v(x2p) v(x2n) v(xint1.sump) v(xint1.sumn)
-tran 2n $&stopv
+* a hundredth of a clock, as in the clocked run; a fixed 2 ns gave slow mode 390 steps a clock
+let t_step = tclkv/100
+tran $&t_step $&stopv
 wrdata g1c_drift.dat v(x1p) v(x1n) v(x2p) v(x2n) v(xint1.sump) v(xint1.sumn)
 .endc
 
