@@ -35,7 +35,7 @@ save v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n)
 let t1 = 10n + 31 * period
 let t2 = 10n + 32 * period
 let tstop = t2 + 1n
-* a step of a hundredth of a clock, as in the loop benches; a fixed 0.5 ns made slow mode four times the work
+* a step of a hundredth of a clock; a fixed 0.5 ns made slow mode four times the work
 let tstep = period / 100
 let cm_error1_mv = 0
 let cm_error2_mv = 0

@@ -417,11 +417,12 @@ was not kept in the g1c bench. On its tt deck it took about 30% off the time, bu
 7.9568e-4 to 7.9508e-4 and the output common-mode error from 2.800 to 3.199 mV, where a reltol of
 1e-5 gave 7.9571e-4 and 2.802 mV.
 
-The loop benches with the new settings, each a ``signoff sim`` run of 2026-12-25 with six such runs
-side by side, gave the rows of the CI run of c13d115 with these changes. loop_fast at tt: ones
-density 0.69922 both, supply 0.78470 and 0.78483 mA, in 2,266 s of wall time. loop_fast at ss_cold:
+The loop benches with the new settings, each a ``signoff sim`` run of 2026-12-25 with five to nine
+other runs on the machine, gave these figures, each after that of the CI run of c13d115. loop_fast
+at tt: ones density 0.69922 both, supply 0.78470 and 0.78483 mA, in 2,266 s of wall time. loop_fast at ss_cold:
 0.69922 both, 0.76838 and 0.76876 mA, in 2,439 s. loop_slow at tt: 0.30078 both, 0.20695 and
 0.20696 mA, in 2,382 s. loop_cm at ss_cold with 0.40 V of input common mode: 0.7 both, tail
-0.22416 and 0.22393 V, in 1,554 s. agreement at tt: 2.865 and 2.124%, in 2,108 s. The integrator
-peaks, which follow each run's own bit pattern, moved by up to 7% (x1 of loop_cm, 0.4575 to
-0.4908 V).
+0.22416 and 0.22393 V, in 1,554 s. mode_change at ss_cold: 0.30078 both, in 2,739 s. agreement at
+tt: 2.865 and 2.124%, in 2,108 s. Each bit pattern parts from that of the CI run after 17 to 77 of
+its counted clocks, with the same number of ones, and the integrator peaks, which follow the
+pattern, moved by up to 17% (x2 of mode_change, 0.441 to 0.368 V).
