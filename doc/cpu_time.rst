@@ -425,4 +425,6 @@ at tt: ones density 0.69922 both, supply 0.78470 and 0.78483 mA, in 2,266 s of w
 0.22416 and 0.22393 V, in 1,554 s. mode_change at ss_cold: 0.30078 both, in 2,739 s. agreement at
 tt: 2.865 and 2.124%, in 2,108 s. Each bit pattern parts from that of the CI run after 17 to 77 of
 its counted clocks, with the same number of ones, and the integrator peaks, which follow the
-pattern, moved by up to 17% (x2 of mode_change, 0.441 to 0.368 V).
+pattern, moved by up to 17% (x2 of mode_change, 0.441 to 0.368 V). The model bench at tt in slow mode, whose drift
+deck changed, gave g1c from the drift run of 1.05028e-3 and 1.0503e-3, a g1c ratio of 0.99881 and
+0.99879 and an SNDR of 73.278 dB both, in 638 s.
