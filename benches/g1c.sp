@@ -76,7 +76,10 @@ xib2 ib2 ib2 vdda vdda sky130_fd_pr__pfet_01v8_lvt w=3.2 l=1 ad=0.928 as=0.928 p
 * the drift is under 1 mV a clock on outputs near 0.9 V, so the tolerance is tightened;
 * 1e-5 moved g1c by less than 0.1% and took six times as long
 * KLU in place of Sparse 1.3 takes a fifth off the CPU time of the extracted modulator
-.options reltol=1e-4 klu
+* a charge floor (chgtol) of 1e-13 C relaxes the step control only for a capacitance holding less
+* charge than that; at tt it moved g1 by 0.003% and the common-mode error by 4 uV in two thirds of
+* the time
+.options reltol=1e-4 klu chgtol=1e-13
 
 .control
 set num_threads=1

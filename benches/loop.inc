@@ -24,9 +24,11 @@ xdut vdda 0 inp inn vrefp vrefn vcm iref clk mode rst dout felspar_mod
 * lets it resolve large inputs the wrong way, so tighten it
 * KLU in place of Sparse 1.3 takes a fifth off the CPU time of the extracted modulator
 * bypass=1 lets a device keep its last evaluation while its voltages move less than the
-* tolerance within a time point; with the step cap at a 25th of a clock it takes about 30% off
-* the CPU time of 40 fast clocks at tt (design failures: CI time)
-.options reltol=1e-4 klu bypass=1
+* tolerance within a time point, and a charge floor (chgtol) of 1e-13 C relaxes the step control
+* only for a capacitance holding less charge than that, on the clock lines and switches. With the
+* step cap at a 25th of a clock, 40 fast clocks at tt took 8,259 time points in place of 17,414,
+* with the same decisions
+.options reltol=1e-4 klu bypass=1 chgtol=1e-13
 
 .control
 set num_threads=1

@@ -28,8 +28,8 @@ xdut vdda 0 inp inn vrefp vrefn vcm iref clk mode rst dout felspar_mod
 
 * as in loop_fast, the comparator's fast regeneration needs the tighter reltol
 * KLU in place of Sparse 1.3 takes a fifth off the CPU time of the extracted modulator
-* bypass and the step cap as in loop_fast
-.options reltol=1e-4 klu bypass=1
+* bypass, charge floor and step cap as in loop_fast
+.options reltol=1e-4 klu bypass=1 chgtol=1e-13
 
 * the first integrator is simulated as its flat extracted parent, so the ota's tail is xota_tail
 * reset to clock 8, settling to clock 24, then the bits read at rising edges 25 to 184; the count

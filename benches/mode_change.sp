@@ -39,8 +39,8 @@ xdut vdda 0 inp inn vrefp vrefn vcm iref clk mode rst dout felspar_mod
 
 * the comparator's latch regenerates in tens of ps, so the tolerance of the loop decks is kept
 * KLU in place of Sparse 1.3 takes a fifth off the CPU time of the extracted modulator
-* bypass and the step cap as in loop_fast
-.options reltol=1e-4 klu bypass=1
+* bypass, charge floor and step cap as in loop_fast
+.options reltol=1e-4 klu bypass=1 chgtol=1e-13
 
 .control
 set num_threads=1

@@ -82,7 +82,8 @@ xib2 ib2 ib2 vdda vdda sky130_fd_pr__pfet_01v8_lvt w=3.2 l=1 ad=0.928 as=0.928 p
 
 * the 0.25 mV band is below the default tolerance on 0.8 V nodes
 * KLU in place of Sparse 1.3 takes a fifth off the CPU time of the extracted modulator
-.options reltol=1e-4 klu
+* charge floor as in the g1c bench, which moved the settling time at ss_cold in fast mode by 0.02 ns
+.options reltol=1e-4 klu chgtol=1e-13
 
 .control
 set num_threads=1

@@ -417,7 +417,7 @@ was not kept in the g1c bench. On its tt deck it took about 30% off the time, bu
 7.9568e-4 to 7.9508e-4 and the output common-mode error from 2.800 to 3.199 mV, where a reltol of
 1e-5 gave 7.9571e-4 and 2.802 mV.
 
-The loop benches with the new settings, each a ``signoff sim`` run of 2026-12-25 with five to nine
+The loop benches with these settings, before the charge floor below, each a ``signoff sim`` run of 2026-12-25 with five to nine
 other runs on the machine, gave these figures, each after that of the CI run of c13d115. loop_fast
 at tt: ones density 0.69922 both, supply 0.78470 and 0.78483 mA, in 2,266 s of wall time. loop_fast at ss_cold:
 0.69922 both, 0.76838 and 0.76876 mA, in 2,439 s. loop_slow at tt: 0.30078 both, 0.20695 and
@@ -428,3 +428,41 @@ its counted clocks, with the same number of ones, and the integrator peaks, whic
 pattern, moved by up to 17% (x2 of mode_change, 0.441 to 0.368 V). The model bench at tt in slow mode, whose drift
 deck changed, gave g1c from the drift run of 1.05028e-3 and 1.0503e-3, a g1c ratio of 0.99881 and
 0.99879 and an SNDR of 73.278 dB both, in 638 s.
+
+A second step raised the charge floor of the step control (``chgtol``) from 1e-14 to 1e-13 C in the
+loop decks, g1c, settle and the fit's drift deck. In the loop decks it came on top of the changes
+above.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - Old
+     - New
+     - Figures, old and new
+   * - loop_fast at tt, cut to 40 clocks, with the step cap and bypass
+     - 17,414 time points (no change)
+     - 8,259 time points
+     - the same 30 decisions, held x1 within 48 µV and x2 within 470 µV
+   * - g1c at tt
+     - 190 s
+     - 123 s
+     - g1 7.9568e-4 and 7.9566e-4, common-mode error 2.800 and 2.804 mV (7.9571e-4 and 2.802 mV at a
+       reltol of 1e-5)
+   * - settle at ss_cold, fast mode, with the new step cap
+     - 131 s
+     - 79 s
+     - 69.460 and 69.439 ns
+   * - settle at tt, slow mode, with the new step cap
+     - 131 s
+     - 90 s
+     - 146.46 and 146.48 ns
+
+A floor of 1e-12 C took g1c at tt to 64 s but moved g1 by 0.1% and the common-mode error by 0.08 mV,
+so it was not used. With the floor of 1e-13 C, ``signoff sim`` runs of g1c gave g1 of 8.5990e-4 at
+ss_cold (8.5995e-4 in the CI run of c13d115) and, in mismatch samples 1 and 2 at tt, 7.9848e-4 and
+7.9938e-4 (7.9850e-4 and 7.9936e-4) with common-mode errors of 2.233 and 2.599 mV (2.226 and
+2.584 mV). In the model bench at tt in fast mode the drift deck's g1c moved from 1.05057e-3 to
+1.05056e-3, but in the clocked deck the same floor moved the fitted leak from 1.067e-4 to 1.184e-4
+and the sampled input's third-order term from 3.17e-5 to 2.70e-5, and the SNDR from 73.483 to
+73.365 dB, so the clocked deck keeps the floor of 1e-14 C.

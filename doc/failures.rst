@@ -412,12 +412,17 @@ CI ran past its 120 minutes on a slower machine.
   benches. The work had not doubled. On this machine a process ran 1.6 to 1.8 times slower once
   five to seven ngspice runs were busy beside it (a fixed Python loop took 2.87 s alone and 4.6 to
   5.2 s beside them), and the loop transients, about half of the CPU time, took twice their time
-  alone. The long transients now spend fewer time points where nothing needs them. The loop decks
-  (loop_fast, loop_slow, mode_change, loop_cm and the agreement bench's transistor run) cap the step
-  at a 25th of a clock instead of a 100th and let a device keep its last evaluation while its
-  voltages move less than the tolerance within a time point (``bypass=1``). On a 40-clock copy of
-  loop_fast at tt this took 315 s to 226 s, with the same 30 decisions and the held x1 within 44 µV.
-  The settle bench caps its step at a 250th of a clock instead of a 1000th, pm_int2 at a 100th
+  alone. The long transients now spend fewer time points where nothing needs them. loop_fast took
+  433 points a clock in the CI run of c13d115, about 350 of them in the first tenth of each half
+  clock. The loop decks, g1c, settle and the fit's drift deck raise the charge floor of the step
+  control (``chgtol``) from 1e-14 to 1e-13 C, which at tt moved g1 by 0.003% and the settling time
+  at ss_cold by 0.02 ns. The fit's clocked deck keeps the old floor, because the new one moved its
+  fitted leak by 11%. The loop decks (loop_fast, loop_slow, mode_change,
+  loop_cm and the agreement bench's transistor run) also cap the step at a 25th of a clock instead
+  of a 100th and let a device keep its last evaluation while its voltages move less than the
+  tolerance within a time point (``bypass=1``). On a 40-clock copy of loop_fast at tt these took the
+  accepted time points from 17,414 to 8,259, with the same 30 decisions and the held x1 within
+  48 µV. The settle bench caps its step at a 250th of a clock instead of a 1000th, pm_int2 at a 100th
   instead of a 400th and the comparator bench at 1 ns instead of 0.2 ns, each in about half the
   time with the figures given in the CPU-time document, and the fit's drift deck steps at a 100th
   of a clock in slow mode too, where a fixed 2 ns had given it 33,000 time points against 19,500 in

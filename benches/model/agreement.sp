@@ -46,8 +46,8 @@ xdut vdda 0 inp inn vrefp vrefn vcm iref clk mode rst dout felspar_mod
 * the comparator's latch regenerates in tens of ps; at the default reltol the step control
 * lets it resolve large inputs the wrong way
 * KLU in place of Sparse 1.3 takes a fifth off the CPU time of the extracted modulator
-* bypass and the step cap as in loop_fast: x1 is compared in percent, not microvolts
-.options reltol=1e-4 klu bypass=1
+* bypass, charge floor and step cap as in loop_fast, as x1 is compared in percent, not microvolts
+.options reltol=1e-4 klu bypass=1 chgtol=1e-13
 
 .control
 set num_threads=1

@@ -55,7 +55,8 @@ xib2 ib2 ib2 vdda vdda sky130_fd_pr__pfet_01v8_lvt w=3.2 l=1 ad=0.928 as=0.928 p
 
 * the drift is under 1 mV a clock on outputs near 0.9 V
 * KLU in place of Sparse 1.3 takes an eighth off the CPU time, same fit at tt
-.options reltol=1e-4 klu
+* charge floor as in the g1c bench
+.options reltol=1e-4 klu chgtol=1e-13
 
 .control
 set num_threads=1

@@ -56,6 +56,8 @@ xib2 ib2 ib2 vdda vdda sky130_fd_pr__pfet_01v8_lvt w=3.2 l=1 ad=0.928 as=0.928 p
 * "timestep too small" at tt in slow mode, and with it every corner converges; at tt in slow mode
 * the fault-free fit moved by 0.003% in g1c and 0.24% in its leak (design failures)
 * KLU in place of Sparse 1.3 takes an eighth off the CPU time, same fit at tt
+* the g1c bench's charge floor moved this fit's leak by 11% and its third-order term by 15% at tt,
+* so it is not used here
 .options reltol=1e-4 cshunt=1e-17 klu
 
 .control
