@@ -466,3 +466,16 @@ ss_cold (8.5995e-4 in the CI run of c13d115) and, in mismatch samples 1 and 2 at
 1.05056e-3, but in the clocked deck the same floor moved the fitted leak from 1.067e-4 to 1.184e-4
 and the sampled input's third-order term from 3.17e-5 to 2.70e-5, and the SNDR from 73.483 to
 73.365 dB, so the clocked deck keeps the floor of 1e-14 C.
+
+A whole CI run on a clean clone of commit 0129ced, with both steps (empty HOME, 8 cores, 2026-12-26),
+ended green, every configuration in SIGNOFF PASS, after 119 min 2 s of wall time and 845
+CPU-minutes (50,418 s user, 306 s system). The modulator's spec check took 5,986 s against 7,991 s
+in the run of c13d115, and its four faults 1,111 s, the last 10 minutes of them the CMFB fault's
+startup runs two at a time. Read from the run folders' file times, the model runs took 1,197 to
+1,300 s, loop_fast 1,698 to 1,894 s a corner, loop_slow 1,874 s, mode_change 1,992 s, loop_cm 1,040
+to 1,097 s, agreement 1,664 to 1,824 s, g1c 134 to 189 s and settle 132 to 147 s a run. Every row
+held. Against the run of c13d115 the figures moved by at most 0.07 ns in settle_fast, 0.6 ns in
+settle_slow, 0.01% in the supply currents, 0.04% in g1 and 0.02 mV in the first integrator's
+common-mode error; the agreement rows moved from 2.87, 0.59, 2.55 and 2.26% to 0.28, 1.76, 2.55 and
+2.85% at tt, ss_cold, ff_hot and ff_hot_low, and input_cm_high at ss_cold from 0.7 to 0.69375 (one
+one fewer in 160 clocks). CI still misses its 75 minutes on this machine.

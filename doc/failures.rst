@@ -429,7 +429,8 @@ CI ran past its 120 minutes on a slower machine.
   fast mode. Bypass was tried on the g1c bench and left out, because it moved the first
   integrator's output common mode at tt from 2.80 to 3.20 mV (2.80 mV at a reltol of 1e-5) and g1
   by 0.08%. The agreement bench's time-out is now 60 minutes, as it holds a full-modulator
-  transient and took up to 42 of its 45.
+  transient and took up to 42 of its 45. The CI run of commit 0129ced then ended green in 119 minutes
+  with every row held, which still leaves it one minute inside its limit on this machine.
 
 Testbench faults
 ----------------

@@ -45,7 +45,10 @@ datasheet: doc/datasheet_fast.rst and doc/datasheet_slow.rst.
 
 Every figure below comes from the CI run of 2026-12-25 (`.ci/run` on a clean clone of commit
 c13d115, which ran `signoff run` whole on every configuration and ended green in 147 min 11 s on a
-machine about twice as slow as that of earlier runs, see the CPU-time document). In
+machine about twice as slow as that of earlier runs, see the CPU-time document). Commits f551bb0 to
+0129ced then changed only the step settings of the long benches, and their CI run (clean clone of
+0129ced, 2026-12-26) ended green in 119 min 2 s with every row held and the figures within the
+differences that the CPU-time document gives (the agreement rows moved most, to 0.28 to 2.85%). In
 `signoff/felspar_loop.toml` every row passed (55 of 55) with every cell extracted (capacitance only)
 from the layout that `make layout` draws, both integrators extracted whole with the wires between
 their cells, and only the wires between the blocks of felspar_mod estimated. Its four planted faults
