@@ -441,9 +441,10 @@ above.
      - New
      - Figures, old and new
    * - loop_fast at tt, cut to 40 clocks, with the step cap and bypass
-     - 17,414 time points (no change)
+     - 15,239 time points
      - 8,259 time points
-     - the same 30 decisions, held x1 within 48 µV and x2 within 470 µV
+     - against the deck before both steps (17,414 time points), the same 30 decisions, held x1
+       within 48 µV and x2 within 470 µV
    * - g1c at tt
      - 190 s
      - 123 s
